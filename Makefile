@@ -1,0 +1,39 @@
+# Newsid build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+VVP = build/rtl/newsid_test.vvp
+
+.PHONY: all rtl test signoff typical gmid pending clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(VVP): rtl/newsid_test.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# The modulator at typical: DC means, supply current and test counts
+typical: rtl
+	$(SIGNOFF) sim signoff/newsid.toml modulator_dc --corner tt
+	$(SIGNOFF) sim signoff/newsid.toml supply --corner tt
+	$(SIGNOFF) sim signoff/newsid.toml testmode --corner tt
+
+gmid:
+	$(PYTHON) characterization/gmid.py
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+Booster loop phase margin, memory cell in place, sampling and holding
+
+.include ../cells/bias_bank.spice
+.include ../cells/si_integrator.spice
+
+VDD vdd 0 {vdd}
+IREF vdd iref 10u
+RREF iref 0 100meg
+CREF iref 0 1p
+XBIAS vdd 0 iref vbn vbnc vbp vbpc bias_bank
+
+* sampling: the cell under test is diode-connected and takes the node current
+IXS vdd nds 0
+XS vdd 0 nds gs bos cgs vdd 0 vbp vbpc memory_cell
+VINS cgs bos dc 0 ac 0
+IINS 0 cgs dc 0 ac 0
+
+* holding: the gate sits at the sampled level and the node on a sampling neighbour
+IXH vdd ndh 0
+XH vdd 0 ndh gh boh cgh 0 vdd vbp vbpc memory_cell
+XN vdd 0 ndh gn bon bon vdd 0 vbp vbpc memory_cell
+RGH gh ghs 10meg
+VGH ghs 0 0.45
+VINH cgh boh dc 0 ac 0
+IINH 0 cgh dc 0 ac 0
+
+.control
+set num_threads=1
+let worst = 360
+let cells = vector(3)
+let cells[0] = 11.4e-6
+let cells[1] = 25e-6
+let cells[2] = 38.6e-6
+let bank = 0
+let k = 0
+while k < 3
+
+  * sampling
+  let extra = cells[k] - 25e-6
+  alter ixs dc = extra
+  alter ixh dc = extra
+  op
+  let vgate = v(gs)
+  alter vgh dc = vgate
+
+  alter @vins[acmag] = 1
+  alter @iins[acmag] = 0
+  ac dec 20 1e4 1e10
+  let tv = -v(bos)/v(cgs)
+  set voltage_plot = $curplot
+  alter @vins[acmag] = 0
+  alter @iins[acmag] = 1
+  ac dec 20 1e4 1e10
+  let ib = -i(vins)
+  let ti = -ib/(ib + 1)
+  let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let mag = db(loop)
+  let phase = 180/pi*cph(loop)
+  meas ac fu when mag=0 fall=1
+  meas ac pu find phase at=fu
+  let pm = 180 + pu
+  let icell = cells[k]
+  echo "sample icell=$&icell pm=$&pm fu=$&fu"
+  if pm < worst
+    let worst = pm
+  end
+  alter @iins[acmag] = 0
+
+  * holding
+  alter @vinh[acmag] = 1
+  alter @iinh[acmag] = 0
+  ac dec 20 1e4 1e10
+  let tvh = -v(boh)/v(cgh)
+  set voltage_plot = $curplot
+  alter @vinh[acmag] = 0
+  alter @iinh[acmag] = 1
+  ac dec 20 1e4 1e10
+  let ibh = -i(vinh)
+  let tih = -ibh/(ibh + 1)
+  let looph = ({$voltage_plot}.tvh*tih - 1)/({$voltage_plot}.tvh + tih + 2)
+  let magh = db(looph)
+  let phaseh = 180/pi*cph(looph)
+  meas ac fuh when magh=0 fall=1
+  meas ac puh find phaseh at=fuh
+  let pmh = 180 + puh
+  let icell = cells[k]
+  echo "hold icell=$&icell pm=$&pmh fu=$&fuh"
+  if pmh < worst
+    let worst = pmh
+  end
+  alter @iinh[acmag] = 0
+
+  let k = k + 1
+end
+echo "phase_margin_deg = $&worst"
+.endc
+.end

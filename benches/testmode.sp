@@ -1,0 +1,57 @@
+Self-test count with a live current on the parked input
+
+.include ../cells/newsid.spice
+
+.param period=390.625n
+.param test_cycle=24
+.param level_msb={level < 0 ? 1 : 0}
+.param level_lsb={level != 0 ? 1 : 0}
+VDD vdd 0 {vdd}
+
+* reference and the live sense current, each from a source with 100 Mohm and 1 pF
+IREF vdd iref 10u
+RREF iref 0 100meg
+CREF iref 0 1p
+IIN 0 iin {iin}
+RIN iin 0 100meg
+CIN iin 0 1p
+
+* clock and controls through kit buffers
+* TEST rises after 20 cycles of normal operation, with both integrators driven to their limits
+* by the full-scale input.
+VCLK clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+XCLK clk clk_src vdd 0 sg13g2_buf_1
+VRST rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
+XRST rst_n rst_src vdd 0 sg13g2_buf_1
+VTEST test_src 0 pwl(0 0 {test_cycle*period} 0 {test_cycle*period+1n} {vdd})
+XTEST test test_src vdd 0 sg13g2_buf_1
+VLEVEL1 level1_src 0 {level_msb*vdd}
+XLEVEL1 level1 level1_src vdd 0 sg13g2_buf_1
+VLEVEL0 level0_src 0 {level_lsb*vdd}
+XLEVEL0 level0 level0_src vdd 0 sg13g2_buf_1
+
+XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
++ count7 count6 count5 count4 count3 count2 count1 count0 done newsid
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(test) v(done) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(iin) v(bs)
+tran 2n {178*390.625n}
+meas tran test_rise when v(test)=0.6 rise=1
+meas tran done_rise when v(done)=0.6 rise=1
+meas tran iin_pin_v avg v(iin) from={30*390.625n} to={170*390.625n}
+let done_cycles = (done_rise - test_rise)/390.625n
+echo "done_cycles = $&done_cycles"
+let tend = 175.5*390.625n
+meas tran pin7 find v(count7) at=69.3359375u
+meas tran pin6 find v(count6) at=69.3359375u
+meas tran pin5 find v(count5) at=69.3359375u
+meas tran pin4 find v(count4) at=69.3359375u
+meas tran pin3 find v(count3) at=69.3359375u
+meas tran pin2 find v(count2) at=69.3359375u
+meas tran pin1 find v(count1) at=69.3359375u
+meas tran pin0 find v(count0) at=69.3359375u
+echo "$&done_cycles $&pin7 $&pin6 $&pin5 $&pin4 $&pin3 $&pin2 $&pin1 $&pin0" > count.txt
+.endc
+.end

@@ -1,0 +1,33 @@
+* second-generation memory cell with regulated cascode
+
+.subckt memory_cell VDD VSS ND G BO CG SW SWB VBP VBPC
+
+* bias source, 25 uA
+XMP1 PS VBP VDD VDD sg13_lv_pmos w=100u l=6u ng=10 as=20e-12 ad=20e-12 ps=108u pd=108u $ unit density, L=6u for low gds on the node
+XMP2 ND VBPC PS VDD sg13_lv_pmos w=50u l=1u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u $ cascode at the unit density, keeps 0.2 V under PS
+
+* memory transistor and cascode
+XM1 X G VSS VSS sg13_lv_nmos w=5u l=2u ng=2 as=1.2e-12 ad=0.95e-12 ps=8.1u pd=5.4u $ gm/ID near 6.5 at 25 uA with 0.2 V drain
+XMC ND CG X VSS sg13_lv_nmos w=32u l=1u ng=4 as=5.1e-12 ad=6.1e-12 ps=42u pd=48u $ near weak inversion for room above X, L=1u for its own gain
+
+* booster
+XMB BO X VSS VSS sg13_lv_nmos w=6u l=4u as=2.0e-12 ad=2.0e-12 ps=12.7u pd=12.7u $ its Vgs at 3 uA sets X, high enough to keep M1 near saturation when hot
+XMBL BO VBP VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=2.6e-12 ad=2.3e-12 ps=16u pd=14u $ 3 uA booster load from the unit density
+XCB VSS BO VSS VSS sg13_lv_nmos w=4u l=4u as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u $ 0.17 pF sets the crossover well below the pole at X
+
+* gate switch with dummies
+XSN ND SW G VSS sg13_lv_nmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u $ on-resistance below 20 kohm with the PMOS
+XSP ND SWB G VDD sg13_lv_pmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u $ covers the upper end of the gate range
+XDN G SWB G VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u $ half-size dummy takes back the NMOS charge
+XDP G SW G VDD sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u $ half-size dummy for the PMOS
+
+* gate capacitance
+* PMOS capacitors with the well on VSS run in depletion, where gate leakage is about
+* 25 times lower for each pF than in an inverted NMOS, so held gates droop far less when hot
+XC1 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u $ 0.32 pF at 0.45 V
+XC2 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u $ five in all give 1.7 pF on G with M1
+XC3 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
+XC4 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
+XC5 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
+
+.ends memory_cell

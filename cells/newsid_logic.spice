@@ -1,0 +1,51 @@
+* Test logic: RTL in Icarus through d_cosim, with kit drivers on every output
+
+.subckt newsid_logic VDD VSS CLK RST_N TEST LEVEL1 LEVEL0 BS PARK PARKB UP UPB DOWN DOWNB TEN TENB
++ CLRQ COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE
+
+* Inputs
+* One threshold at mid-rail, so that an edge never passes through the unknown state. With two
+* thresholds every clock edge reached the RTL as two rising edges.
+ain [CLK RST_N TEST LEVEL1 LEVEL0 BS] [d_clk d_rst_n d_test d_level1 d_level0 d_bs] newsid_logic_in $ no band between thresholds
+
+* RTL
+* Port order is the module's: inputs clk rst_n test level[1:0] bs, outputs park up down
+* test_enable clear_request count[7:0] done, each vector most significant bit first.
+artl [d_clk d_rst_n d_test d_level1 d_level0 d_bs]
++ [d_park d_up d_down d_ten d_clrq d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done]
++ newsid_logic_rtl $ delay near a flip-flop's clock to output
+
+* Outputs to the drivers
+aout [d_park d_up d_down d_ten d_clrq d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done]
++ [park_in up_in down_in ten_in clrq_in count7_in count6_in count5_in count4_in count3_in count2_in count1_in count0_in done_in]
++ newsid_logic_out $ rails at the corner's VDD
+
+* Switch drivers
+Xpark PARK park_in VDD VSS sg13g2_buf_2 $ drives the IIN steering gates
+Xparkb PARKB park_in VDD VSS sg13g2_inv_2 $ complement for the same gates
+Xup UP up_in VDD VSS sg13g2_buf_2 $ drives the test DAC steering
+Xupb UPB up_in VDD VSS sg13g2_inv_2 $ complement for the same steering
+Xdown DOWN down_in VDD VSS sg13g2_buf_2 $ drives the test DAC steering
+Xdownb DOWNB down_in VDD VSS sg13g2_inv_2 $ complement for the same steering
+Xten TEN ten_in VDD VSS sg13g2_buf_2 $ powers the test DAC bias switches
+Xtenb TENB ten_in VDD VSS sg13g2_inv_2 $ complement for the same switches
+Xclrq CLRQ clrq_in VDD VSS sg13g2_buf_2 $ feeds the clear of both integrators
+
+* Result
+Xcount7 COUNT7 count7_in VDD VSS sg13g2_buf_1 $ pin load only
+Xcount6 COUNT6 count6_in VDD VSS sg13g2_buf_1 $ pin load only
+Xcount5 COUNT5 count5_in VDD VSS sg13g2_buf_1 $ pin load only
+Xcount4 COUNT4 count4_in VDD VSS sg13g2_buf_1 $ pin load only
+Xcount3 COUNT3 count3_in VDD VSS sg13g2_buf_1 $ pin load only
+Xcount2 COUNT2 count2_in VDD VSS sg13g2_buf_1 $ pin load only
+Xcount1 COUNT1 count1_in VDD VSS sg13g2_buf_1 $ pin load only
+Xcount0 COUNT0 count0_in VDD VSS sg13g2_buf_1 $ pin load only
+Xdone DONE done_in VDD VSS sg13g2_buf_1 $ pin load only
+
+* Bridge and RTL models
+* An unknown output goes to mid-rail, where it shows in the waveforms instead of passing for a 0.
+.model newsid_logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model newsid_logic_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/newsid_test.vvp"] delay=100p)
+.model newsid_logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+
+.ends newsid_logic

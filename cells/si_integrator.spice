@@ -1,0 +1,43 @@
+* non-inverting lossless switched-current integrator
+.include memory_cell.spice
+
+.subckt integrator_switch A B EN ENB VDD VSS
+XN A EN B VSS sg13_lv_nmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u $ about 4 kohm with the PMOS at 0.3 to 0.65 V
+XP A ENB B VDD sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u $ twice the NMOS width for the mobility
+XDN B ENB B VSS sg13_lv_nmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u $ half-size dummy on the cell side
+XDP B EN B VDD sg13_lv_pmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u $ half-size dummy on the cell side
+.ends integrator_switch
+
+.subckt si_integrator VDD VSS SUM OUT PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VBP VBPC
+
+* bias line filter
+XRF VBP VBPF VSS rhigh w=0.5e-6 l=34e-6 $ 100 kohm against about 18 pF of source gates, corner near 90 kHz
+
+* cells A and B
+XA VDD VSS NA GA CA CA PH1E PH1EB VBPF VBPC memory_cell
+XB VDD VSS NB GB CB CB PH2E PH2EB VBPF VBPC memory_cell
+
+* summing node switches
+XSA SUM NA PH1 PH1B VDD VSS integrator_switch
+XSB SUM NB PH1 PH1B VDD VSS integrator_switch
+XSAB NA NB PH2 PH2B VDD VSS integrator_switch
+
+* half-size copy of cell B
+XMCP OX GB VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u $ half of the memory transistor, same L
+XMCC OUT CB OX VSS sg13_lv_nmos w=8u l=0.5u as=1.7e-12 ad=1.7e-12 ps=10u pd=10u $ half of the cascode, so OX sits at cell B's X
+XMCS OPS VBPF VDD VDD sg13_lv_pmos w=50u l=6u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u $ 12.5 uA, half the cell source
+XMCK OUT VBPC OPS VDD sg13_lv_pmos w=25u l=1u ng=3 as=5e-12 ad=5e-12 ps=30u pd=30u $ cascode at the unit density
+
+* dump, holds SUM while cell A is not sampling
+XSD SUM DUMP PH1B PH1 VDD VSS integrator_switch
+XMD DUMP DUMP VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u $ half memory device at 12.5 uA, near the SUM level
+XMDS DPS VBPF VDD VDD sg13_lv_pmos w=50u l=6u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u $ 12.5 uA
+XMDK DUMP VBPC DPS VDD sg13_lv_pmos w=25u l=1u ng=3 as=5e-12 ad=5e-12 ps=30u pd=30u $ cascode at the unit density
+
+* wire load estimates
+CWS SUM VSS 30f
+CWA NA VSS 15f
+CWB NB VSS 15f
+CWO OUT VSS 30f
+
+.ends si_integrator

@@ -1,0 +1,1 @@
+"""Newsid measurement code shared by the benches and the tests."""
