@@ -14,25 +14,23 @@ RIN iin 0 100meg
 CIN iin 0 1p
 VIIN iin_value 0 {iin}
 
-* clock and controls through kit buffers
+* clock through a kit buffer, reset through 1 kohm
 VCLK clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 XCLK clk clk_src vdd 0 sg13g2_buf_1
 VRST rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
-XRST rst_n rst_src vdd 0 sg13g2_buf_1
-VTEST test_src 0 0
-XTEST test test_src vdd 0 sg13g2_buf_1
-XLEVEL1 level1 test_src vdd 0 sg13g2_buf_1
-XLEVEL0 level0 test_src vdd 0 sg13g2_buf_1
+RRST rst_src rst_n 1k
 
-XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
-+ count7 count6 count5 count4 count3 count2 count1 count0 done newsid
+* The test logic does not act in normal mode: from reset on it holds PARK, UP, DOWN, TEN and
+* CLRQ low. This run therefore takes the core with those lines at their idle levels and leaves
+* out the d_cosim instance, whose event handling doubles the simulator's time steps.
+XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
 
-.option method=gear reltol=1e-4
+.option method=trap xmu=0.4
 .control
 set num_threads=1
 save v(bs) v(xdut.lat) v(xdut.clear) v(iin_value) v(iin)
-tran 2n {152*390.625n}
+tran 10n 59.375u
 wrdata bits.txt v(bs) v(xdut.lat) v(xdut.clear) v(iin_value)
-meas tran iin_pin_v avg v(iin) from={10*390.625n} to={150*390.625n}
+meas tran iin_pin_v avg v(iin) from=3.90625u to=58.5938u
 .endc
 .end

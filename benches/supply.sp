@@ -15,23 +15,21 @@ CIN iin 0 1p
 VCLK clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 XCLK clk clk_src vdd 0 sg13g2_buf_1
 VRST rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
-XRST rst_n rst_src vdd 0 sg13g2_buf_1
-VTEST test_src 0 0
-XTEST test test_src vdd 0 sg13g2_buf_1
-XLEVEL1 level1 test_src vdd 0 sg13g2_buf_1
-XLEVEL0 level0 test_src vdd 0 sg13g2_buf_1
+RRST rst_src rst_n 1k
 
 * the kit buffers of the bench have their own supply, so VDD carries the modulator alone
-XDUT vdd_dut 0 iin iref clk rst_n test level1 level0 bs
-+ count7 count6 count5 count4 count3 count2 count1 count0 done newsid
+* The test logic does not act in normal mode: from reset on it holds PARK, UP, DOWN, TEN and
+* CLRQ low, and its kit drivers draw only leakage. This run therefore takes the core with those
+* lines at their idle levels and leaves out the d_cosim instance.
+XDUT vdd_dut 0 iin iref clk rst_n bs 0 vdd_dut 0 vdd_dut 0 vdd_dut 0 vdd_dut 0 newsid_core
 VDUT vdd vdd_dut 0
 
-.option method=gear reltol=1e-4
+.option method=trap xmu=0.4
 .control
 set num_threads=1
 save i(vdut)
-tran 2n {40*390.625n}
-meas tran idut avg i(vdut) from={8*390.625n} to={40*390.625n}
+tran 10n 15.625u
+meas tran idut avg i(vdut) from=3.125u to=15.625u
 let idd_ua = (idut + 10u)*1e6
 echo "idd_ua = $&idd_ua"
 .endc

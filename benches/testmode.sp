@@ -16,31 +16,31 @@ IIN 0 iin {iin}
 RIN iin 0 100meg
 CIN iin 0 1p
 
-* clock and controls through kit buffers
+* clock through a kit buffer, slow controls through 1 kohm
 * TEST rises after 20 cycles of normal operation, with both integrators driven to their limits
 * by the full-scale input.
 VCLK clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 XCLK clk clk_src vdd 0 sg13g2_buf_1
 VRST rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
-XRST rst_n rst_src vdd 0 sg13g2_buf_1
+RRST rst_src rst_n 1k
 VTEST test_src 0 pwl(0 0 {test_cycle*period} 0 {test_cycle*period+1n} {vdd})
-XTEST test test_src vdd 0 sg13g2_buf_1
+RTEST test_src test 1k
 VLEVEL1 level1_src 0 {level_msb*vdd}
-XLEVEL1 level1 level1_src vdd 0 sg13g2_buf_1
+RLEVEL1 level1_src level1 1k
 VLEVEL0 level0_src 0 {level_lsb*vdd}
-XLEVEL0 level0 level0_src vdd 0 sg13g2_buf_1
+RLEVEL0 level0_src level0 1k
 
 XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
 + count7 count6 count5 count4 count3 count2 count1 count0 done newsid
 
-.option method=gear reltol=1e-4
+.option method=trap xmu=0.4
 .control
 set num_threads=1
 save v(test) v(done) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(iin) v(bs)
-tran 2n {178*390.625n}
+tran 10n 69.5312u
 meas tran test_rise when v(test)=0.6 rise=1
 meas tran done_rise when v(done)=0.6 rise=1
-meas tran iin_pin_v avg v(iin) from={30*390.625n} to={170*390.625n}
+meas tran iin_pin_v avg v(iin) from=11.7188u to=66.4062u
 let done_cycles = (done_rise - test_rise)/390.625n
 echo "done_cycles = $&done_cycles"
 let tend = 175.5*390.625n

@@ -7,11 +7,11 @@ XMP1 PS VBP VDD VDD sg13_lv_pmos w=100u l=6u ng=10 as=20e-12 ad=20e-12 ps=108u p
 XMP2 ND VBPC PS VDD sg13_lv_pmos w=50u l=1u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u $ cascode at the unit density, keeps 0.2 V under PS
 
 * memory transistor and cascode
-XM1 X G VSS VSS sg13_lv_nmos w=5u l=2u ng=2 as=1.2e-12 ad=0.95e-12 ps=8.1u pd=5.4u $ gm/ID near 6.5 at 25 uA with 0.2 V drain
+XM1 X G VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.0e-12 ad=0.76e-12 ps=6.7u pd=4.4u $ gm/ID near 6 at 25 uA, puts SUM high enough for the cascode at 11.4 uA
 XMC ND CG X VSS sg13_lv_nmos w=32u l=1u ng=4 as=5.1e-12 ad=6.1e-12 ps=42u pd=48u $ near weak inversion for room above X, L=1u for its own gain
 
 * booster
-XMB BO X VSS VSS sg13_lv_nmos w=6u l=4u as=2.0e-12 ad=2.0e-12 ps=12.7u pd=12.7u $ its Vgs at 3 uA sets X, high enough to keep M1 near saturation when hot
+XMB BO X VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=1.8e-12 ad=1.4e-12 ps=10.7u pd=6.7u $ its Vgs at 3 uA sets X, high enough to keep M1 near saturation when hot
 XMBL BO VBP VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=2.6e-12 ad=2.3e-12 ps=16u pd=14u $ 3 uA booster load from the unit density
 XCB VSS BO VSS VSS sg13_lv_nmos w=4u l=4u as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u $ 0.17 pF sets the crossover well below the pole at X
 
@@ -24,10 +24,6 @@ XDP G SW G VDD sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 * gate capacitance
 * PMOS capacitors with the well on VSS run in depletion, where gate leakage is about
 * 25 times lower for each pF than in an inverted NMOS, so held gates droop far less when hot
-XC1 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u $ 0.32 pF at 0.45 V
-XC2 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u $ five in all give 1.7 pF on G with M1
-XC3 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
-XC4 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
-XC5 VSS G VSS VSS sg13_lv_pmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
+XC1 VSS G VSS VSS sg13_lv_pmos w=50u l=10u ng=5 as=10e-12 ad=8e-12 ps=64u pd=52u $ five 10/10 um fingers, 1.6 pF at 0.45 V, 1.7 pF on G with M1
 
 .ends memory_cell

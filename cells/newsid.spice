@@ -10,16 +10,21 @@
 
 .subckt newsid VDD VSS IIN IREF CLK RST_N TEST LEVEL1 LEVEL0 BS
 + COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE
+XCORE VDD VSS IIN IREF CLK RST_N BS PARK PARKB UP UPB DOWN DOWNB TEN TENB CLRQ newsid_core
+XLOGIC VDD VSS CLK RST_N TEST LEVEL1 LEVEL0 BS PARK PARKB UP UPB DOWN DOWNB TEN TENB
++ CLRQ COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE newsid_logic
+.ends newsid
+
+* the analog modulator and its drivers, without the test logic
+.subckt newsid_core VDD VSS IIN IREF CLK RST_N BS PARK PARKB UP UPB DOWN DOWNB TEN TENB CLRQ
 
 * bias and clocks
 XBIAS VDD VSS IREF VBN VBNC VBP VBPC bias_bank
 XCLOCK VDD VSS CLK RST_N CLRQ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB LAT LATB CLEAR CLEARB clock_gen
 
-* input and self-test
+* input and test DAC
 XINPUT VDD VSS IIN INP SUM1 PARKB PARK PARK PARKB VBN VBNC VBP VBPC input_stage
 XTEST VDD VSS INP UP UPB DOWN DOWNB TEN TENB VBN VBNC VBP VBPC test_dac
-XLOGIC VDD VSS CLK RST_N TEST LEVEL1 LEVEL0 BS PARK PARKB UP UPB DOWN DOWNB TEN TENB
-+ CLRQ COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE newsid_logic
 
 * loop
 XINT1 VDD VSS SUM1 SUM2 PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VBP VBPC si_integrator
@@ -48,4 +53,4 @@ CWINP INP VSS 20f
 CWY Y VSS 20f
 CWYB YB VSS 20f
 
-.ends newsid
+.ends newsid_core

@@ -15,32 +15,24 @@ artl [d_clk d_rst_n d_test d_level1 d_level0 d_bs]
 + [d_park d_up d_down d_ten d_clrq d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done]
 + newsid_logic_rtl $ delay near a flip-flop's clock to output
 
-* Outputs to the drivers
+* Outputs
+* COUNT and DONE leave from the bridge, since they reach only the pins. The switch controls
+* pass through kit inverters, so their edges and loads are real.
 aout [d_park d_up d_down d_ten d_clrq d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done]
-+ [park_in up_in down_in ten_in clrq_in count7_in count6_in count5_in count4_in count3_in count2_in count1_in count0_in done_in]
++ [park_in up_in down_in ten_in clrq_in COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE]
 + newsid_logic_out $ rails at the corner's VDD
 
 * Switch drivers
-Xpark PARK park_in VDD VSS sg13g2_buf_2 $ drives the IIN steering gates
-Xparkb PARKB park_in VDD VSS sg13g2_inv_2 $ complement for the same gates
-Xup UP up_in VDD VSS sg13g2_buf_2 $ drives the test DAC steering
-Xupb UPB up_in VDD VSS sg13g2_inv_2 $ complement for the same steering
-Xdown DOWN down_in VDD VSS sg13g2_buf_2 $ drives the test DAC steering
-Xdownb DOWNB down_in VDD VSS sg13g2_inv_2 $ complement for the same steering
-Xten TEN ten_in VDD VSS sg13g2_buf_2 $ powers the test DAC bias switches
-Xtenb TENB ten_in VDD VSS sg13g2_inv_2 $ complement for the same switches
-Xclrq CLRQ clrq_in VDD VSS sg13g2_buf_2 $ feeds the clear of both integrators
-
-* Result
-Xcount7 COUNT7 count7_in VDD VSS sg13g2_buf_1 $ pin load only
-Xcount6 COUNT6 count6_in VDD VSS sg13g2_buf_1 $ pin load only
-Xcount5 COUNT5 count5_in VDD VSS sg13g2_buf_1 $ pin load only
-Xcount4 COUNT4 count4_in VDD VSS sg13g2_buf_1 $ pin load only
-Xcount3 COUNT3 count3_in VDD VSS sg13g2_buf_1 $ pin load only
-Xcount2 COUNT2 count2_in VDD VSS sg13g2_buf_1 $ pin load only
-Xcount1 COUNT1 count1_in VDD VSS sg13g2_buf_1 $ pin load only
-Xcount0 COUNT0 count0_in VDD VSS sg13g2_buf_1 $ pin load only
-Xdone DONE done_in VDD VSS sg13g2_buf_1 $ pin load only
+Xparkb PARKB park_in VDD VSS sg13g2_inv_1 $ IIN steering gates, complement first
+Xpark PARK PARKB VDD VSS sg13g2_inv_2 $ then the true line
+Xupb UPB up_in VDD VSS sg13g2_inv_1 $ test DAC steering
+Xup UP UPB VDD VSS sg13g2_inv_1 $ test DAC steering
+Xdownb DOWNB down_in VDD VSS sg13g2_inv_1 $ test DAC steering
+Xdown DOWN DOWNB VDD VSS sg13g2_inv_1 $ test DAC steering
+Xtenb TENB ten_in VDD VSS sg13g2_inv_1 $ test DAC bias switches
+Xten TEN TENB VDD VSS sg13g2_inv_1 $ test DAC bias switches
+Xclrqb clrqb clrq_in VDD VSS sg13g2_inv_1 $ into the clock generator's clear register
+Xclrq CLRQ clrqb VDD VSS sg13g2_inv_1 $ into the clock generator's clear register
 
 * Bridge and RTL models
 * An unknown output goes to mid-rail, where it shows in the waveforms instead of passing for a 0.

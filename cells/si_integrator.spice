@@ -23,14 +23,14 @@ XSB SUM NB PH1 PH1B VDD VSS integrator_switch
 XSAB NA NB PH2 PH2B VDD VSS integrator_switch
 
 * half-size copy of cell B
-XMCP OX GB VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u $ half of the memory transistor, same L
-XMCC OUT CB OX VSS sg13_lv_nmos w=8u l=0.5u as=1.7e-12 ad=1.7e-12 ps=10u pd=10u $ half of the cascode, so OX sits at cell B's X
+XMCP OX GB VSS VSS sg13_lv_nmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u $ one finger of the memory transistor, half its width
+XMCC OUT CB OX VSS sg13_lv_nmos w=16u l=1u ng=2 as=2.7e-12 ad=3.4e-12 ps=21u pd=24u $ two of the cascode's fingers, so OX sits at cell B's X
 XMCS OPS VBPF VDD VDD sg13_lv_pmos w=50u l=6u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u $ 12.5 uA, half the cell source
 XMCK OUT VBPC OPS VDD sg13_lv_pmos w=25u l=1u ng=3 as=5e-12 ad=5e-12 ps=30u pd=30u $ cascode at the unit density
 
 * dump, holds SUM while cell A is not sampling
 XSD SUM DUMP PH1B PH1 VDD VSS integrator_switch
-XMD DUMP DUMP VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u $ half memory device at 12.5 uA, near the SUM level
+XMD DUMP DUMP VSS VSS sg13_lv_nmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u $ half memory device at 12.5 uA, near the SUM level
 XMDS DPS VBPF VDD VDD sg13_lv_pmos w=50u l=6u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u $ 12.5 uA
 XMDK DUMP VBPC DPS VDD sg13_lv_pmos w=25u l=1u ng=3 as=5e-12 ad=5e-12 ps=30u pd=30u $ cascode at the unit density
 

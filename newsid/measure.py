@@ -100,3 +100,49 @@ def check_done_timing(done_cycles, window=DONE_CYCLES):
     """DONE must rise 150 to 151.5 clock periods after TEST, or the count is not trusted."""
     if not math.isfinite(done_cycles) or not window[0] <= done_cycles <= window[1]:
         raise MeasurementError(f"DONE rose {done_cycles} cycles after TEST, expected {window}")
+
+
+def pole_error_pct(samples):
+    """Pole error of the integrator from paired runs, worst over the preloaded states.
+
+    samples maps each state to its two runs, (without pulse, with pulse), each a sequence of the
+    output current read once a cycle from the cycle after the pulse. The pulse response decays as
+    p^k, so each ratio of successive differences is one estimate of p.
+    """
+    worst = None
+    per_state = {}
+    for state, (plain, pulsed) in samples.items():
+        plain, pulsed = np.asarray(plain, float), np.asarray(pulsed, float)
+        if plain.shape != pulsed.shape or plain.size < 2:
+            raise MeasurementError(f"state {state}: runs of unequal or too short length")
+        difference = pulsed - plain
+        if np.any(np.abs(difference) < 1e-12):
+            raise MeasurementError(f"state {state}: the pulse left no trace")
+        ratios = difference[1:] / difference[:-1]
+        error = 100.0 * (1.0 - float(np.mean(ratios)))
+        per_state[state] = error
+        if worst is None or error > worst:
+            worst = error
+    if worst is None:
+        raise MeasurementError("no states")
+    return worst, per_state
+
+
+def read_pole_samples(path, states=5, reads=4):
+    """Lines of 'state run out5 .. out8' written by the integrator_pole bench."""
+    samples = {}
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasurementError(str(error)) from error
+    if len(lines) != 2 * states:
+        raise MeasurementError(f"{path}: {len(lines)} lines, expected {2 * states}")
+    for fields in lines:
+        if len(fields) != 2 + reads:
+            raise MeasurementError(f"{path}: line with {len(fields)} fields")
+        state, run = float(fields[0]), int(float(fields[1]))
+        samples.setdefault(state, [None, None])[run] = [float(value) for value in fields[2:2 + reads]]
+    for state, runs in samples.items():
+        if runs[0] is None or runs[1] is None:
+            raise MeasurementError(f"state {state}: a run is missing")
+    return samples

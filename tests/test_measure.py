@@ -86,3 +86,49 @@ def test_known_file_reads(tmp_path):
     read_time, waves = measure.read_columns(path, ["bs", "lat", "clear"])
     bits = measure.bits_after_clear(read_time, waves["bs"], waves["lat"], waves["clear"], VDD)
     assert measure.window_mean(bits) == pytest.approx(0.5)
+
+
+def pulse_runs(pole, offset=2e-6, step=0.5e-6, reads=4):
+    plain = offset + 1e-9 * np.arange(reads)
+    pulsed = plain + step * pole ** np.arange(reads)
+    return list(plain), list(pulsed)
+
+
+def test_pole_error_known_answer():
+    worst, per_state = measure.pole_error_pct({0.0: pulse_runs(0.996)})
+    assert worst == pytest.approx(0.4, abs=1e-6)
+    # a pole error twice as large must read twice as large
+    worst, _ = measure.pole_error_pct({0.0: pulse_runs(0.992)})
+    assert worst == pytest.approx(0.8, abs=1e-6)
+
+
+def test_pole_error_takes_the_worst_in_either_order():
+    first = {1.0: pulse_runs(0.999), 2.0: pulse_runs(0.995)}
+    second = {2.0: pulse_runs(0.995), 1.0: pulse_runs(0.999)}
+    assert measure.pole_error_pct(first)[0] == pytest.approx(0.5, abs=1e-6)
+    assert measure.pole_error_pct(second)[0] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_pole_error_sign_of_the_pulse_does_not_matter():
+    plain, pulsed = pulse_runs(0.997)
+    negative = list(2 * np.asarray(plain) - np.asarray(pulsed))
+    assert measure.pole_error_pct({0.0: (plain, negative)})[0] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_pole_samples_file_reads():
+    samples = measure.read_pole_samples(f"{CASES}/pole_samples.txt")
+    worst, per_state = measure.pole_error_pct(samples)
+    assert len(per_state) == 5
+    assert worst == pytest.approx(0.25, abs=1e-3)
+
+
+def test_pole_samples_with_a_missing_run_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_pole_samples(f"{CASES}/pole_samples_missing_run.txt")
+
+
+def test_done_timing_window():
+    measure.check_done_timing(150.5)
+    for wrong in (75.25, 148.5, 152.0, float("nan")):
+        with pytest.raises(measure.MeasurementError):
+            measure.check_done_timing(wrong)

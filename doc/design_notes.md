@@ -1,0 +1,106 @@
+# Design notes
+
+Failures met while building Newsid, each with its cause and fix. Figures are from schematic runs
+at the corner named, with the scratch bias stand-in or the bias bank as stated.
+
+## Memory cell: gate leakage of the NMOS capacitor
+
+The first integrator (memory gates on an inverted sg13_lv_nmos capacitor, 1.8 pF) showed a pole
+error of 0.23% at state 0 and tt, and the error grew with the clock period: 0.37% at twice the
+period and 0.65% at four times. With an ideal capacitor in its place it fell to 0.12% at four
+times the period, so the held gate was drooping through the capacitor's gate leakage. The
+leakage depends on the gate voltage, and the gate voltage on the state, so the droop acts as a
+leak. A 100 um^2 NMOS capacitor leaks 270 pA at 0.45 V (tt) with a slope of 2.7 nS.
+
+Fix: the gate capacitance is five sg13_lv_pmos capacitors (10/10 um) with source, drain and well
+on VSS. They run in depletion at 3 fF/um^2 instead of 11, but leak about 3 pA for each 100 um^2,
+which is about 25 times less for each pF. The pole error at state 0 fell to 0.10% and no longer
+depends on the period.
+
+## Memory cell: output conductance when hot
+
+At ff_hot the pole error was 1.2% at every state. The booster's Vgs, which sets the memory
+transistor's drain, fell to 0.13 V, so the memory transistor sat deep in triode: its gm dropped
+to 95 uS and the cell's output conductance rose to 270 to 400 nS. The booster device was made
+longer (8/4 um, from 12/1 um), which puts the drain at 0.26 V (tt), 0.32 V (ss_cold) and 0.20 V
+(ff_hot), and the cascode went from L = 0.5 to 1 um for its own gain. The cell's conductance
+ratio at ff_hot fell to 0.03 to 0.12% over 11.4 to 38.6 uA.
+
+## Memory cell: booster phase margin
+
+Without compensation the booster loop had 40 to 43 degrees of margin in the sampling phase at tt
+(crossover near 250 MHz, against a second pole at the memory drain). A 0.17 pF MOS capacitor on
+the booster output moves the crossover to about 25 MHz, for 74 to 80 degrees at all three corners
+in both phases.
+
+The first loop-gain bench broke the loop with a 1 H inductor. At the booster's 400 kohm output
+that is not an open circuit at low frequency, and it read 0.7 dB of loop gain. The bench now uses
+double injection (a voltage and a current run at the same break), which needs no ideal break.
+
+## Integrator: output copy offset
+
+The half-size output copy gave 1.06 uA at state 0. The memory transistor was one 5 um finger and
+the copy one 2.5 um finger, and the narrow-width effect of sg13_lv_nmos made their current
+densities differ. With the memory transistor as two 2.5 um fingers the offset is 5 nA.
+
+## Memory cell: no room for the cascode at 11.4 uA
+
+With the drain raised as above and a 5/2 um memory device, the summing node at 11.4 uA sat only
+0.09 to 0.10 V above the memory drain at every corner, so the cascode left saturation, the
+booster lost its loop and the drain moved between sampling and holding. A cell that sampled
+11.4 uA held 16 uA. The memory device is now 4/2 um (gm/ID near 6 at 25 uA), which raises the
+summing node to 0.36 to 0.61 V over corners and currents and leaves the cascode 0.15 V or more.
+
+## Integrator: output copy cascode
+
+After the cascode grew to 32/1 um the copy's cascode was still 8/0.5 um, so the copy's drain no
+longer sat at cell B's drain and the copy read 4.5 uA for a state of 13.6 uA. The copy cascode is
+now two of the cascode's fingers (16/1 um).
+
+## Benches: a diode load that cannot source
+
+The first integrator benches held the second summing node with a bare diode-connected device.
+For negative states the output copy and the DAC half together took current out of the node, the
+diode could not supply it, and the node fell to ground. The load is now a replica of a sampling
+memory cell, its 25 uA source and a diode-connected memory device, which takes either sign.
+
+## NMOS sinks on the summing nodes
+
+The cascoded NMOS sinks that sit on a summing node (the input stage's 6 uA subtraction and the
+feedback DAC's NMOS half) had 80 to 200 nS of output conductance at 0.45 V and up to 1.4 uS at
+0.30 V (ff_hot), where the sink and its cascode share 0.30 V and each device has a gm/gds of only
+5 to 15. Every conductance on the node leaks the integrator, and the sinks cannot leave the node,
+since only an NMOS device can take current out of it. Each got a regulated cascode. A single
+NMOS common-source booster, as in the memory cell, held the sink's drain at its own Vgs (0.23 to
+0.33 V), where the sink gains current with drain voltage, and the DAC's NMOS level came out 3 to
+8% above the PMOS level. The boosters are therefore small differential stages that hold the
+drain at a reference node: the drain of the input stage's own 12 uA unit, and a 2.5 uA reference
+branch for the DAC. The sinks now stay at or below 16 nS from 0.30 to 0.65 V at every corner, with
+77 degrees or more of loop phase margin (benches/compliance.sp and benches/sink_stability.sp).
+
+## Clock generator: simulation time
+
+The first clock generator used a chain of 22 kit delay cells and two kit flip-flops, 310
+transistors in all, which made it the largest block in every whole-modulator run. The clock
+generator is now 86 sg13_lv transistors: three taps from long-channel inverters with MOS loads
+(about 2, 7 and 27 ns) decoded into the phases, and a transmission-gate flip-flop for CLEAR. Over
+the three corners the gaps are 4.1 to 6.8 ns, the early phases lead by 2.1 to 2.7 ns and LAT is
+30 to 35 ns wide (benches/clock_block.sp).
+
+## Whole-modulator runs: simulator time
+
+A 20-cycle piece of the first whole modulator (443 transistors) took 113 s with trapezoidal
+integration and 150 s with gear, which puts a whole run of 152 cycles well over 10 minutes. Three
+things were found:
+
+- Any XSPICE event instance in the circuit doubles the number of time points, even an adc_bridge
+  on a static node (838 against 1247 points for a plain inverter chain). The d_cosim test logic
+  brings four bridges, so it doubles the cost of every run it is in.
+- Gear integration takes about 1.5 times the points of trapezoidal integration here.
+- Trapezoidal integration with the default settings stopped with "timestep too small" at the
+  reference pin of the complete modulator, 4.6 cycles in.
+
+The normal-mode benches (modulator_dc, supply) therefore use the core of the modulator without
+the test logic, which in normal mode only holds its outputs at their reset levels, and the whole
+runs use trapezoidal integration with xmu = 0.4, which damps its ringing. The test logic stays in
+every testmode run, where it acts.
