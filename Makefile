@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 VVP = build/rtl/newsid_test.vvp
+CORES ?= $(shell nproc)
 
 .PHONY: all rtl test signoff typical gmid pending clean
 
@@ -18,7 +19,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(CORES) $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending

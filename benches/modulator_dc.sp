@@ -25,7 +25,7 @@ RRST rst_src rst_n 1k
 * out the d_cosim instance, whose event handling doubles the simulator's time steps.
 XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
 
-.option method=trap xmu=0.4
+.option method=gear
 .control
 set num_threads=1
 save v(bs) v(xdut.lat) v(xdut.clear) v(iin_value) v(iin)

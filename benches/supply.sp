@@ -24,7 +24,7 @@ RRST rst_src rst_n 1k
 XDUT vdd_dut 0 iin iref clk rst_n bs 0 vdd_dut 0 vdd_dut 0 vdd_dut 0 vdd_dut 0 newsid_core
 VDUT vdd vdd_dut 0
 
-.option method=trap xmu=0.4
+.option method=gear
 .control
 set num_threads=1
 save i(vdut)

@@ -33,7 +33,7 @@ RLEVEL0 level0_src level0 1k
 XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
 + count7 count6 count5 count4 count3 count2 count1 count0 done newsid
 
-.option method=trap xmu=0.4
+.option method=gear
 .control
 set num_threads=1
 save v(test) v(done) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(iin) v(bs)

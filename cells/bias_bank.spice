@@ -5,7 +5,7 @@
 * NMOS reference
 XMNREFC IREF VBNC nref VSS sg13_lv_nmos w=5.6u l=1u ng=4 as=1.484p ad=1.064p ps=10.52u pd=7.12u $ fingers 12% wider than a unit cascode, so its sink sits at the units' drain voltage although the pin leaves it little room
 XMNREF nref IREF VSS VSS sg13_lv_nmos w=10u l=4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ four unit sink fingers take the 10 uA
-XNLINK IREF VDD VBN VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ always on, about 10 kohm with no DC current, joins the pin to the line; the kit poly resistor here stopped trapezoidal runs outside its voltage range
+XNLINK IREF VDD VBN VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ always on, joins the pin to the line with no DC current
 
 * PMOS reference
 XMNPC VBP VBNC npref VSS sg13_lv_nmos w=5u l=1u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u $ unit cascode fingers

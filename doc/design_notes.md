@@ -89,18 +89,26 @@ the three corners the gaps are 4.1 to 6.8 ns, the early phases lead by 2.1 to 2.
 
 ## Whole-modulator runs: simulator time
 
-A 20-cycle piece of the first whole modulator (443 transistors) took 113 s with trapezoidal
-integration and 150 s with gear, which puts a whole run of 152 cycles well over 10 minutes. Three
-things were found:
+The first whole run (modulator_dc at +5 uA, tt, gear integration, a 10 ns time-step limit, the
+complete top level with the d_cosim test logic, 443 transistors) took 17 min 54 s at one thread
+while three other simulations shared the machine. Three things were found while making it cheaper:
 
 - Any XSPICE event instance in the circuit doubles the number of time points, even an adc_bridge
   on a static node (838 against 1247 points for a plain inverter chain). The d_cosim test logic
-  brings four bridges, so it doubles the cost of every run it is in.
-- Gear integration takes about 1.5 times the points of trapezoidal integration here.
-- Trapezoidal integration with the default settings stopped with "timestep too small" at the
-  reference pin of the complete modulator, 4.6 cycles in.
+  brings its bridges, so it doubles the cost of every run it is in.
+- Trapezoidal integration needs about two thirds of gear's time points here, but it is not usable
+  for this circuit: it stopped with "timestep too small" at IREF (with the bias bank's poly link
+  resistor, with an NMOS link in its place, and with xmu at 0.4 or 0.2), and once it ran through
+  (with a 1 pF capacitor added at IREF) it gave a bitstream mean of 0.33 at +5 uA, where gear
+  gives 0.50 on the same netlist. The whole runs therefore stay on gear. The capacitor was taken
+  out again, because with gear it made the run at -5 uA stop at IREF after 70 cycles; without it
+  that run completes (mean -0.484). The poly link resistor between IREF and VBN, which printed
+  voltage-range warnings from its model in every run, is now an always-on NMOS.
+- The kit drivers of COUNT and DONE, the bench's own control buffers and four of the five gate
+  capacitor instances in every memory cell were only simulator load; they were removed or merged
+  (COUNT and DONE now leave from the bridge, the controls come through 1 kohm, and the gate
+  capacitor is one instance of five fingers).
 
-The normal-mode benches (modulator_dc, supply) therefore use the core of the modulator without
-the test logic, which in normal mode only holds its outputs at their reset levels, and the whole
-runs use trapezoidal integration with xmu = 0.4, which damps its ringing. The test logic stays in
-every testmode run, where it acts.
+The normal-mode benches (modulator_dc, supply) use the core of the modulator without the test
+logic, which in normal mode only holds its outputs at their reset levels. The test logic stays
+in every testmode run, where it acts.
