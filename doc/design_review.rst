@@ -2,7 +2,8 @@ Design review
 =============
 
 Each finding of the review of the plan is kept here with its failing case, its severity, the fix
-(or the reason there is none) and the run that covers it. Cases from the second review of the
+(or the reason there is none) and the run that covers it. Figures are from schematic runs at the
+corner named. Cases from the second review of the
 plan follow as S1 and S2. "Pending" means the covering part is not built yet and stands in
 signoff/pending.
 
@@ -124,8 +125,11 @@ signoff/pending.
    * - 19
      - CPU time of a whole run underestimated.
      - Risk
-     - Whole runs timed; the logic drivers were trimmed and the clock generator is 86
-       transistors. See the closing figures in doc/design_notes.md.
+     - Whole runs timed. The first took 17 min 54 s. After trimming (86-transistor clock
+       generator, fewer kit drivers, the normal-mode benches without the d_cosim logic) a
+       modulator_dc run takes 9 min 30 s and a testmode run about 20 min at one thread with
+       other runs sharing the machine, both over the 5-minute aim. The CI run took 68 min 49 s
+       on 8 cores.
      - Timed runs
    * - 20
      - The open-loop pole bench drifts to a clipped state.

@@ -24,27 +24,25 @@ IREF -> bias bank -> VBN, VBNC, VBP, VBPC        CLK, RST_N -> clock generator -
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one `signoff sim` run of
-the named bench at tt on 2026-12-21 with one ngspice thread. The CI run gives every corner and
-the mismatch samples; the rows not met or not built stand in signoff/pending.
+Every figure below is from the schematic (no layout is drawn yet) in one CI run (`signoff run`
+with the configuration of commit 03eb5e4, one ngspice thread a run, 68 min 49 s on 8 cores).
+Nothing comes from the model yet. Rows not met or not built stand in signoff/pending.
 
-| Row | Limit | tt | Bench and run |
-|---|---|---|---|
-| Integrator pole error, worst over 0, +-6.8, +-13.6 uA | 0.4% | 0.305% (0.172% at 0) | integrator_pole |
-| Memory-cell settling error, 38.6 to 11.4 uA | 0.1% | 0.024% | memcell_settling |
-| Booster phase margin, 11.4 to 38.6 uA, both phases | 60 deg min | 71.3 deg | booster_stability |
-| DC mean error at -5 uA | 4% FS | 1.56% (mean -0.484) | modulator_dc |
-| DC mean error at 0 uA | 4% FS | 0.00% (mean 0.000) | modulator_dc |
-| DC mean error at +5 uA | 4% FS | 0.00% (mean 0.500) | modulator_dc |
-| Test count, plus half, live IIN +10 uA | 92 to 100 | 96 | testmode |
-| Test count, minus half, live IIN -10 uA | 28 to 36 | 32 | testmode |
-| Supply current, VDD plus IREF | 300 uA | 250.0 uA | supply |
-| SNDR at -6 dBFS on the model | 60 dB | not built | model_sndr |
+| Row | Limit | tt | ss_cold | ff_hot | Met |
+|---|---|---|---|---|---|
+| Integrator pole error, worst over 0, +-6.8, +-13.6 uA | 0.4% | 0.31% | 0.46% | 0.95% | tt only |
+| Memory-cell settling error, 38.6 to 11.4 uA | 0.1% | 0.023% | 0.015% | 0.097% | yes |
+| Booster phase margin, 11.4 to 38.6 uA, both phases | 60 deg | 71.3 deg | 68.8 deg | 71.8 deg | yes |
+| DC mean error at -5 / 0 / +5 uA | 4% FS | 1.56 / 0.00 / 0.00% | no run / no run / 0.00% | 1.56 / 0.00 / 1.56% | tt and ff_hot |
+| DC mean error, five mismatch samples at -5 and +5 uA, tt | 4% FS | worst 3.13% in 8 runs | | | no (2 runs stopped) |
+| Test count, plus half, live IIN -10 and +10 uA | 92 to 100 | 96, 96 | 96, 96 | 96, 96 | yes |
+| Test count, minus half, live IIN -10 and +10 uA | 28 to 36 | 32, 32 | 32, 32 | 32, 32 | yes |
+| Supply current, VDD plus IREF | 300 uA | 250.2 uA | | | yes |
+| SNDR at -6 dBFS on the model | 60 dB | not built | | | no |
 
-These runs were made while the bias bank's link between IREF and VBN was still changing (a kit
-poly resistor, then an NMOS, and for some runs a 1 pF capacitor on IREF, see doc/design_notes.md).
-Only the run at -5 uA is of the netlist as committed; the CI run of this commit gives the
-committed netlist's figures at every corner.
+"No run" marks whole runs that stopped with "timestep too small" at the IREF pin (the ss_cold runs
+at -5 and 0 uA, and mismatch sample 4 at both inputs), which is open (doc/design_notes.md). DONE
+rose 150.5 periods after TEST in every testmode run.
 
 ## Set-up
 

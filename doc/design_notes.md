@@ -111,4 +111,18 @@ while three other simulations shared the machine. Three things were found while 
 
 The normal-mode benches (modulator_dc, supply) use the core of the modulator without the test
 logic, which in normal mode only holds its outputs at their reset levels. The test logic stays
-in every testmode run, where it acts.
+in every testmode run, where it acts. With these changes a modulator_dc run takes 9 min 30 s and a
+testmode run about 20 min at one thread, with other runs sharing the machine, so both are still
+over the 5-minute aim; the first CI run took 68 min 49 s on 8 cores.
+
+## Open: whole runs that stop at IREF
+
+In the first CI run, some whole-modulator runs stopped with "timestep too small" at the IREF
+pin: at ss_cold the run at -5 uA could not find its operating point at all, the run at 0 uA
+stopped after 108 cycles, and two of the ten mismatch runs at tt stopped after 22 and 73 cycles.
+The other runs of the same netlist completed. The pin node carries the bias bank's reference
+loop (a diode-connected unit under a cascode whose gate line is itself made from IREF) and is
+driven by the bench's ideal current source through 100 Mohm and 1 pF. Setting initial node
+voltages on IREF and the four bias lines with .nodeset let the ss_cold run at -5 uA find its
+operating point and start; whether that and a change to the reference loop also cure the
+stops later in a run has not been run yet.
