@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 VVP = build/rtl/newsid_test.vvp
 CORES ?= $(shell nproc)
 
-.PHONY: all rtl test signoff typical gmid pending clean
+.PHONY: all rtl test typical gmid pending clean
 
 all: rtl
 
@@ -26,9 +26,10 @@ test: rtl
 
 # The modulator at typical: DC means, supply current and test counts
 typical: rtl
-	$(SIGNOFF) sim signoff/newsid.toml modulator_dc --corner tt
+	$(SIGNOFF) sim signoff/newsid.toml modulator_dc --corner tt --at iin=-5e-6,0,5e-6
 	$(SIGNOFF) sim signoff/newsid.toml supply --corner tt
-	$(SIGNOFF) sim signoff/newsid.toml testmode --corner tt
+	$(SIGNOFF) sim signoff/newsid.toml testmode --corner tt --at level=1 --at iin=1e-5
+	$(SIGNOFF) sim signoff/newsid.toml testmode --corner tt --at level=-1 --at iin=-1e-5
 
 gmid:
 	$(PYTHON) characterization/gmid.py
