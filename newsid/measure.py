@@ -84,7 +84,7 @@ def decode_count(levels, vdd):
     """COUNT from its pin voltages, most significant bit first."""
     value = 0
     for level in levels:
-        if abs(level - vdd / 2) < 0.1 * vdd:
+        if not math.isfinite(level) or abs(level - vdd / 2) < 0.1 * vdd:
             raise MeasurementError(f"COUNT pin at {level:.3f} V, neither 0 nor 1")
         value = 2 * value + int(level > vdd / 2)
     return value
@@ -109,7 +109,6 @@ def pole_error_pct(samples):
     output current read once a cycle from the cycle after the pulse. The pulse response decays as
     p^k, so each ratio of successive differences is one estimate of p.
     """
-    worst = None
     per_state = {}
     for state, (plain, pulsed) in samples.items():
         plain, pulsed = np.asarray(plain, float), np.asarray(pulsed, float)
@@ -119,13 +118,10 @@ def pole_error_pct(samples):
         if np.any(np.abs(difference) < 1e-12):
             raise MeasurementError(f"state {state}: the pulse left no trace")
         ratios = difference[1:] / difference[:-1]
-        error = 100.0 * (1.0 - float(np.mean(ratios)))
-        per_state[state] = error
-        if worst is None or error > worst:
-            worst = error
-    if worst is None:
+        per_state[state] = 100.0 * (1.0 - float(np.mean(ratios)))
+    if not per_state:
         raise MeasurementError("no states")
-    return worst, per_state
+    return max(per_state.values()), per_state
 
 
 def read_pole_samples(path, states=5, reads=4):
@@ -140,8 +136,10 @@ def read_pole_samples(path, states=5, reads=4):
     for fields in lines:
         if len(fields) != 2 + reads:
             raise MeasurementError(f"{path}: line with {len(fields)} fields")
-        state, run = float(fields[0]), int(float(fields[1]))
-        samples.setdefault(state, [None, None])[run] = [float(value) for value in fields[2:2 + reads]]
+        values = [float(value) for value in fields]
+        if not all(math.isfinite(value) for value in values) or values[1] not in (0, 1):
+            raise MeasurementError(f"{path}: unusable line {' '.join(fields)}")
+        samples.setdefault(values[0], [None, None])[int(values[1])] = values[2:]
     for state, runs in samples.items():
         if runs[0] is None or runs[1] is None:
             raise MeasurementError(f"state {state}: a run is missing")

@@ -132,3 +132,13 @@ def test_done_timing_window():
     for wrong in (75.25, 148.5, 152.0, float("nan")):
         with pytest.raises(measure.MeasurementError):
             measure.check_done_timing(wrong)
+
+
+def test_pole_samples_with_a_non_number_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_pole_samples(f"{CASES}/pole_samples_nan.txt")
+
+
+def test_count_pin_not_a_number_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.decode_count([float("nan")] + [0.0] * 7, VDD)
