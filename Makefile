@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 VVP = build/rtl/newsid_test.vvp
 CORES ?= $(shell nproc)
 
-.PHONY: all rtl test typical gmid pending clean
+.PHONY: all rtl test typical gmid mismatch crossings pending clean
 
 all: rtl
 
@@ -33,6 +33,18 @@ typical: rtl
 
 gmid:
 	$(PYTHON) characterization/gmid.py
+
+# Block mismatch over 30 fixed seeds at typical, referred to IIN
+mismatch:
+	$(SIGNOFF) sim signoff/newsid.toml input_block dac_block --corner tt --samples 30 -j $(CORES) --out build/mismatch
+	$(PYTHON) characterization/mismatch.py build/mismatch/spec | tee build/mismatch/table.md
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSING_BENCHES = bias_block input_block dac_block clock_block comparator_block compliance sink_stability
+
+crossings:
+	$(SIGNOFF) sim characterization/crossings.toml $(CROSSING_BENCHES) -j $(CORES) --out build/crossings
+	$(PYTHON) characterization/crossings.py build/crossings/spec | tee build/crossings/table.md
 
 pending:
 	@cat signoff/pending
