@@ -1,64 +1,77 @@
-Integrator pole, two runs from the same preloaded state, with and without one input pulse
+Integrator pole, both integrators in place, from a pulse into each summing node
 
 .include ../cells/bias_bank.spice
 .include ../cells/clock_gen.spice
 .include ../cells/input_stage.spice
 .include ../cells/feedback_dac.spice
 .include ../cells/si_integrator.spice
+.include ../cells/comparator.spice
 
 .param period=390.625n
 VDD vdd 0 {vdd}
 
-* preload and pulse, in current into SUM1 (state units); the input stage gives -IIN/2 and the DAC 5 uA y
-.param state=0 pulse_run=0
+* Both integrators are preloaded to the same state and then held there. The input stage and the
+* DAC stay static and cancel on SUM1, and a bench source cancels the copy and the DAC on SUM2.
+.param state=0 pulse=2u pulse1=0 pulse2=0
 .param ydac={state >= 0 ? 1 : -1}
-.param first={abs(state) > 10u ? 10u*ydac : state}
-.param second={state - first}
-.param iin_first={-2*(first - 5u*ydac)}
-.param iin_second={-2*(second - 5u*ydac)}
-.param iin_hold={10u*ydac}
-.param iin_pulse={iin_hold - 2u*ydac*pulse_run}
+.param hold2={-(0.5*state + 5u*ydac)}
+
+* Cycle c samples in PH1 from (c + 0.5) periods. The bench sources change only inside PH1, so no
+* dump ever carries them: the preload goes in at cycle 2 and the pulse at cycle 3.
+.param on2={2.5*period+15n} off2={3*period+4n}
+.param on3={3.5*period+15n} off3={4*period+4n}
 
 IREF vdd iref 10u
 RREF iref 0 100meg
 CREF iref 0 1p
 XBIAS vdd 0 iref vbn vbnc vbp vbpc bias_bank
 
-* IIN changes as PH2 starts, while SUM1 is dumped, so the input stage has settled before the
-* next PH1. Cycle s samples in PH1 from 4.5 + s periods.
-IIN 0 iin pwl(0 {iin_first}
-+ {5*period} {iin_first} {5*period+1n} {iin_second}
-+ {6*period} {iin_second} {6*period+1n} {iin_hold}
-+ {7*period} {iin_hold} {7*period+1n} {iin_pulse}
-+ {8*period} {iin_pulse} {8*period+1n} {iin_hold})
-RIN iin 0 100meg
-CIN iin 0 1p
-
 VCLK clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 XCLKBUF clk clk_src vdd 0 sg13g2_buf_1
-VRST rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
+VRST rst_src 0 pwl(0 0 {2.25*period} 0 {2.25*period+1n} {vdd})
 XRSTBUF rst_n rst_src vdd 0 sg13g2_buf_1
+XCLOCK vdd 0 clk rst_n 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat latb clear clearb clock_gen
 VY y_src 0 {ydac > 0 ? vdd : 0}
 XYBUF y y_src vdd 0 sg13g2_buf_1
 XYBBUF yb y_src vdd 0 sg13g2_inv_1
-XCLOCK vdd 0 clk rst_n 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat latb clear clearb clock_gen
 
-* first integrator with the input stage and the DAC on its summing node
+* static input, half of it cancelling the DAC on SUM1
+IIN 0 iin {10u*ydac}
+RIN iin 0 100meg
+CIN iin 0 1p
+
+* preload and pulse sources on the summing nodes
+ISUM1 0 sum1 pwl(0 0 {on2} 0 {on2+1n} {state} {off2} {state} {off2+1n} 0
++ {on3} 0 {on3+1n} {pulse1} {off3} {pulse1} {off3+1n} 0)
+RSUM1 sum1 0 100meg
+CSUM1 sum1 0 1p
+ISUM2 0 sum2 pwl(0 0 {on2} 0 {on2+1n} {state - 5u*ydac} {off2} {state - 5u*ydac} {off2+1n} {hold2}
++ {on3} {hold2} {on3+1n} {hold2 + pulse2} {off3} {hold2 + pulse2} {off3+1n} {hold2})
+RSUM2 sum2 0 100meg
+CSUM2 sum2 0 1p
+
+* the loop without its comparator feedback
 XIN vdd 0 iin inp sum1 vdd 0 0 vdd vbn vbnc vbp vbpc input_stage
 XDAC vdd 0 sum1 sum2 y yb vbn vbnc vbp vbpc feedback_dac
 XINT1 vdd 0 sum1 out1 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vbp vbpc si_integrator
-VOUT out1 sum2 0
+VOUT1 out1 sum2 0
+XINT2 vdd 0 sum2 out2 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vbp vbpc si_integrator
+VOUT2 out2 cmpin 0
+XCMP vdd 0 cmpin lat latb cmp_y cmp_yb vbn vbnc vbp vbpc comparator
 
-* the second summing node held by a replica of a sampling memory cell (its 25 uA source and a
-* diode-connected memory device), which takes either sign of current without running away
-XLOADS sum2s vbp vdd vdd sg13_lv_pmos w=100u l=6u ng=10 as=20e-12 ad=20e-12 ps=108u pd=108u
-XLOADC sum2 vbpc sum2s vdd sg13_lv_pmos w=50u l=1u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u
-XLOAD sum2 sum2 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=1.0e-12 ad=0.76e-12 ps=6.7u pd=4.4u
 
-.option method=gear reltol=1e-4
+
+* A 1 Tohm shunt on every node keeps the first pseudo-transient step from a singular matrix. It
+* draws 0.5 pA from a held gate, 60 nV of droop over a phase.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save i(vout) v(sum1)
+
+* With two integrators in place, Newton, gmin and source stepping often find no operating point.
+* A pseudo-transient of 20 us, long enough for the bias filters, finds it every time.
+optran 0 0 0 20n 20u 0
+
+save i(vout1) i(vout2) v(sum1) v(sum2)
 let states = vector(5)
 let states[0] = 0
 let states[1] = 6.8e-6
@@ -66,25 +79,44 @@ let states[2] = -6.8e-6
 let states[3] = 13.6e-6
 let states[4] = -13.6e-6
 let k = 0
+let run = 0
+let read = 0
+let t = 0
 while k < 5
   let run = 0
-  while run < 2
+  while run < 3
     let st = states[k]
     alterparam state = $&st
-    alterparam pulse_run = $&run
+    alterparam pulse1 = 0
+    alterparam pulse2 = 0
+    if run = 1
+      alterparam pulse1 = 2u
+    end
+    if run = 2
+      alterparam pulse2 = 2u
+    end
     reset
-    tran 5n 5.08203u
-    * OUT near the end of PH1 of cycles 5 to 8 carries the state after cycles 4 to 7. The
-    * pulse went in at cycle 3, and the first cycle after it is left out, since it still holds
-    * the input stage's settling tail.
-    meas tran out5 find i(vout) at=3.90125u
-    meas tran out6 find i(vout) at=4.29188u
-    meas tran out7 find i(vout) at=4.6825u
-    meas tran out8 find i(vout) at=5.07313u
-    meas tran sum_low min v(sum1) from=1.95312u to=5.078125u
-    meas tran sum_high max v(sum1) from=1.95312u to=5.078125u
-    echo "$&st $&run $&out5 $&out6 $&out7 $&out8" >> pole_samples.txt
-    echo "sum1 range at state $&st: $&sum_low to $&sum_high V"
+    tran 5n 4.6875u
+
+    * each integrator's output at the end of PH1 of cycles 4 to 11
+    set first = "$&st $&run"
+    set second = "$&st $&run"
+    let read = 0
+    while read < 8
+      let t = (read + 5)*390.625e-9 - 3e-9
+      meas tran o1 find i(vout1) at=$&t
+      meas tran o2 find i(vout2) at=$&t
+      set first = "$first $&o1"
+      set second = "$second $&o2"
+      let read = read + 1
+    end
+    echo "1 $first" >> pole_samples.txt
+    echo "2 $second" >> pole_samples.txt
+    meas tran sum1_low min v(sum1) from=1.5u to=4.6875u
+    meas tran sum1_high max v(sum1) from=1.5u to=4.6875u
+    meas tran sum2_low min v(sum2) from=1.5u to=4.6875u
+    meas tran sum2_high max v(sum2) from=1.5u to=4.6875u
+    echo "run $&run at state $&st: sum1 $&sum1_low to $&sum1_high V, sum2 $&sum2_low to $&sum2_high V"
     let run = run + 1
   end
   let k = k + 1

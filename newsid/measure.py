@@ -102,45 +102,97 @@ def check_done_timing(done_cycles, window=DONE_CYCLES):
         raise MeasurementError(f"DONE rose {done_cycles} cycles after TEST, expected {window}")
 
 
-def pole_error_pct(samples):
-    """Pole error of the integrator from paired runs, worst over the preloaded states.
+# A pulse response whose reads stray from the fitted geometric sequence by more than this share
+# of its first value is not read as a pole, because the strays would bias the fitted ratio by
+# about a tenth of their size.
+GEOMETRIC_RESIDUAL = 5e-4
+POLE_READS = 8
 
-    samples maps each state to its two runs, (without pulse, with pulse), each a sequence of the
-    output current read once a cycle from the cycle after the pulse. The pulse response decays as
-    p^k, so each ratio of successive differences is one estimate of p.
+
+def fit_geometric(values, limit=GEOMETRIC_RESIDUAL):
+    """Ratio p of the sequence values[k] = a p^k, fitted by least squares on the logarithms.
+
+    Returns the ratio and the largest distance of a value from the fit, relative to the first
+    fitted value. A sequence with a sign change, a zero or a residual above limit fails.
     """
-    per_state = {}
-    for state, (plain, pulsed) in samples.items():
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 3:
+        raise MeasurementError(f"{values.size} values, need at least 3 for a geometric fit")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("non-numeric value in a pulse response")
+    if np.all(values > 0):
+        sign = 1.0
+    elif np.all(values < 0):
+        sign = -1.0
+    else:
+        raise MeasurementError("the pulse response changes sign or vanishes")
+    index = np.arange(values.size)
+    slope, intercept = np.polyfit(index, np.log(sign * values), 1)
+    fitted = sign * np.exp(intercept + slope * index)
+    residual = float(np.max(np.abs(values - fitted)) / abs(fitted[0]))
+    if residual > limit:
+        raise MeasurementError(
+            f"pulse response is not geometric: residual {residual:.2e} above {limit:.1e}")
+    return float(np.exp(slope)), residual
+
+
+def pole_error_pct(samples, limit=GEOMETRIC_RESIDUAL):
+    """Pole error 100 (1 - p), worst over every integrator and preloaded state.
+
+    samples maps a key, such as (integrator, state), to two runs (without pulse, with pulse),
+    each the output current read once a cycle from the cycle after the pulse. The difference of
+    the two runs is the pulse response, which must be geometric.
+    """
+    per_key = {}
+    for key, (plain, pulsed) in samples.items():
         plain, pulsed = np.asarray(plain, float), np.asarray(pulsed, float)
-        if plain.shape != pulsed.shape or plain.size < 2:
-            raise MeasurementError(f"state {state}: runs of unequal or too short length")
-        difference = pulsed - plain
-        if np.any(np.abs(difference) < 1e-12):
-            raise MeasurementError(f"state {state}: the pulse left no trace")
-        ratios = difference[1:] / difference[:-1]
-        per_state[state] = 100.0 * (1.0 - float(np.mean(ratios)))
-    if not per_state:
-        raise MeasurementError("no states")
-    return max(per_state.values()), per_state
+        if plain.shape != pulsed.shape:
+            raise MeasurementError(f"{key}: runs of unequal length")
+        try:
+            pole, _ = fit_geometric(pulsed - plain, limit)
+        except MeasurementError as error:
+            raise MeasurementError(f"{key}: {error}") from error
+        per_key[key] = 100.0 * (1.0 - pole)
+    if not per_key:
+        raise MeasurementError("no pulse responses")
+    return max(per_key.values()), per_key
 
 
-def read_pole_samples(path, states=5, reads=4):
-    """Lines of 'state run out5 .. out8' written by the integrator_pole bench."""
-    samples = {}
+def read_pole_samples(path, integrators=(1, 2), states=5, reads=POLE_READS):
+    """Lines of 'integrator state run read1 .. readN' written by the integrator_pole bench.
+
+    Run 0 has no pulse, and run i has its pulse on the summing node of integrator i. Returns
+    {(integrator, state): (plain, pulsed)}.
+    """
+    runs = {}
     try:
         lines = [line.split() for line in open(path) if line.strip()]
     except OSError as error:
         raise MeasurementError(str(error)) from error
-    if len(lines) != 2 * states:
-        raise MeasurementError(f"{path}: {len(lines)} lines, expected {2 * states}")
     for fields in lines:
-        if len(fields) != 2 + reads:
-            raise MeasurementError(f"{path}: line with {len(fields)} fields")
-        values = [float(value) for value in fields]
-        if not all(math.isfinite(value) for value in values) or values[1] not in (0, 1):
+        if len(fields) != 3 + reads:
+            raise MeasurementError(f"{path}: line with {len(fields)} fields, expected {3 + reads}")
+        try:
+            values = [float(value) for value in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
             raise MeasurementError(f"{path}: unusable line {' '.join(fields)}")
-        samples.setdefault(values[0], [None, None])[int(values[1])] = values[2:]
-    for state, runs in samples.items():
-        if runs[0] is None or runs[1] is None:
-            raise MeasurementError(f"state {state}: a run is missing")
+        integrator, state, run = int(values[0]), values[1], int(values[2])
+        if integrator not in integrators or run not in (0, integrator):
+            raise MeasurementError(f"{path}: integrator {integrator} with run {run}")
+        runs[(integrator, state, run)] = values[3:]
+    samples = {}
+    for (integrator, state, run) in runs:
+        key = (integrator, state)
+        if key in samples:
+            continue
+        if (integrator, state, 0) not in runs or (integrator, state, integrator) not in runs:
+            raise MeasurementError(f"integrator {integrator}, state {state}: a run is missing")
+        samples[key] = (runs[(integrator, state, 0)], runs[(integrator, state, integrator)])
+    found = sorted({state for _, state in samples})
+    if len(samples) != len(integrators) * states or len(found) != states:
+        raise MeasurementError(
+            f"{path}: {len(samples)} responses over {len(found)} states, expected "
+            f"{len(integrators) * states} over {states}")
     return samples

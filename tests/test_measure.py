@@ -88,23 +88,57 @@ def test_known_file_reads(tmp_path):
     assert measure.window_mean(bits) == pytest.approx(0.5)
 
 
-def pulse_runs(pole, offset=2e-6, step=0.5e-6, reads=4):
+def pulse_runs(pole, offset=2e-6, step=1e-6, reads=8):
     plain = offset + 1e-9 * np.arange(reads)
-    pulsed = plain + step * pole ** np.arange(reads)
+    pulsed = plain + step * pole ** np.arange(1, reads + 1)
     return list(plain), list(pulsed)
 
 
+def test_geometric_fit_known_answer():
+    pole, residual = measure.fit_geometric(0.7e-6 * 0.996 ** np.arange(8))
+    assert pole == pytest.approx(0.996, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_geometric_fit_with_noise():
+    rng = np.random.default_rng(5)
+    clean = 1e-6 * 0.996 ** np.arange(8)
+    noisy = clean * (1 + 5e-5 * rng.standard_normal(8))
+    pole, residual = measure.fit_geometric(noisy)
+    assert 100 * (1 - pole) == pytest.approx(0.4, abs=0.01)
+    assert residual < measure.GEOMETRIC_RESIDUAL
+
+
+def test_geometric_fit_rejects_a_settling_tail():
+    # a first read that still carries a tail, then a steady ratio of 0.997
+    values = [519.3e-9, 521.7e-9] + [521.7e-9 * 0.997 ** k for k in range(1, 7)]
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_geometric(values)
+
+
+def test_geometric_fit_rejects_a_drifting_ratio():
+    ratios = 0.997 - 0.0005 * np.arange(7)
+    values = 1e-6 * np.concatenate([[1.0], np.cumprod(ratios)])
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_geometric(values)
+
+
+def test_geometric_fit_rejects_a_sign_change():
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_geometric([1e-6, 5e-7, -2e-7, 1e-7])
+
+
 def test_pole_error_known_answer():
-    worst, per_state = measure.pole_error_pct({0.0: pulse_runs(0.996)})
+    worst, per_key = measure.pole_error_pct({(1, 0.0): pulse_runs(0.996)})
     assert worst == pytest.approx(0.4, abs=1e-6)
     # a pole error twice as large must read twice as large
-    worst, _ = measure.pole_error_pct({0.0: pulse_runs(0.992)})
+    worst, _ = measure.pole_error_pct({(1, 0.0): pulse_runs(0.992)})
     assert worst == pytest.approx(0.8, abs=1e-6)
 
 
 def test_pole_error_takes_the_worst_in_either_order():
-    first = {1.0: pulse_runs(0.999), 2.0: pulse_runs(0.995)}
-    second = {2.0: pulse_runs(0.995), 1.0: pulse_runs(0.999)}
+    first = {(1, 0.0): pulse_runs(0.999), (2, 0.0): pulse_runs(0.995)}
+    second = {(2, 0.0): pulse_runs(0.995), (1, 0.0): pulse_runs(0.999)}
     assert measure.pole_error_pct(first)[0] == pytest.approx(0.5, abs=1e-6)
     assert measure.pole_error_pct(second)[0] == pytest.approx(0.5, abs=1e-6)
 
@@ -112,19 +146,25 @@ def test_pole_error_takes_the_worst_in_either_order():
 def test_pole_error_sign_of_the_pulse_does_not_matter():
     plain, pulsed = pulse_runs(0.997)
     negative = list(2 * np.asarray(plain) - np.asarray(pulsed))
-    assert measure.pole_error_pct({0.0: (plain, negative)})[0] == pytest.approx(0.3, abs=1e-6)
+    assert measure.pole_error_pct({(2, 0.0): (plain, negative)})[0] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_pole_samples_file_reads():
     samples = measure.read_pole_samples(f"{CASES}/pole_samples.txt")
-    worst, per_state = measure.pole_error_pct(samples)
-    assert len(per_state) == 5
+    worst, per_key = measure.pole_error_pct(samples)
+    assert len(per_key) == 10
     assert worst == pytest.approx(0.25, abs=1e-3)
+    assert per_key[(1, 6.8e-6)] == pytest.approx(0.12, abs=1e-3)
 
 
 def test_pole_samples_with_a_missing_run_fail():
     with pytest.raises(measure.MeasurementError):
         measure.read_pole_samples(f"{CASES}/pole_samples_missing_run.txt")
+
+
+def test_pole_samples_missing_file_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_pole_samples(f"{CASES}/no_such_file.txt")
 
 
 def test_done_timing_window():
