@@ -41,7 +41,7 @@ XCLD VDD VBPCL VDD VDD sg13_lv_pmos w=80u l=20u ng=4 as=20e-12 ad=20e-12 ps=100u
 * VBC sits one booster Vgs plus one cascode Vgs above VSS, so each booster device has X's level
 * across it. The capacitor keeps one booster's edges from reaching the other two through the line.
 XMVS VS1 VBPF VDD VDD sg13_lv_pmos w=8u l=6u as=2.7e-12 ad=2.7e-12 ps=16.7u pd=16.7u $ 2 uA at the unit density
-XMVC VBC VBPCL VS1 VDD sg13_lv_pmos w=4u l=1u as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u $ cascode at the unit density
+XMVC VBC VBPC VS1 VDD sg13_lv_pmos w=4u l=1u as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u $ on the bank line, since on the local line it would also feed the local line and could stay off
 XMVCD VBC VBC VM VSS sg13_lv_nmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u $ as the booster cascodes
 XMVD VM VM VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.0e-12 ad=0.76e-12 ps=6.7u pd=4.4u $ as the booster devices
 XCVC VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u $ about 1 pF
