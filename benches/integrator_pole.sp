@@ -17,9 +17,9 @@ VDD vdd 0 {vdd}
 .param hold2={-(0.5*state + 5u*ydac)}
 
 * Cycle c samples in PH1 from (c + 0.5) periods. The bench sources change only inside PH1, so no
-* dump ever carries them: the preload goes in at cycle 2 and the pulse at cycle 3.
-.param on2={2.5*period+15n} off2={3*period+4n}
-.param on3={3.5*period+15n} off3={4*period+4n}
+* dump ever carries them: the preload goes in at cycle 1 and the pulse at cycle 2.
+.param on2={1.5*period+15n} off2={2*period+4n}
+.param on3={2.5*period+15n} off3={3*period+4n}
 
 IREF vdd iref 10u
 RREF iref 0 100meg
@@ -28,7 +28,7 @@ XBIAS vdd 0 iref vbn vbnc vbp vbpc bias_bank
 
 VCLK clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 XCLKBUF clk clk_src vdd 0 sg13g2_buf_1
-VRST rst_src 0 pwl(0 0 {2.25*period} 0 {2.25*period+1n} {vdd})
+VRST rst_src 0 pwl(0 0 {1.25*period} 0 {1.25*period+1n} {vdd})
 XRSTBUF rst_n rst_src vdd 0 sg13g2_buf_1
 XCLOCK vdd 0 clk rst_n 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat latb clear clearb clock_gen
 VY y_src 0 {ydac > 0 ? vdd : 0}
@@ -68,8 +68,8 @@ XCMP vdd 0 cmpin lat latb cmp_y cmp_yb vbn vbnc vbp vbpc comparator
 set num_threads=1
 
 * With two integrators in place, Newton, gmin and source stepping often find no operating point.
-* A pseudo-transient of 20 us, long enough for the bias filters, finds it every time.
-optran 0 0 0 20n 20u 0
+* A pseudo-transient of 30 us, long enough for the bias filters, finds it every time.
+optran 0 0 0 100n 30u 0
 
 save i(vout1) i(vout2) v(sum1) v(sum2)
 let states = vector(5)
@@ -96,26 +96,30 @@ while k < 5
       alterparam pulse2 = 2u
     end
     reset
-    tran 5n 4.6875u
+    tran 20n 4.296875u
 
-    * each integrator's output at the end of PH1 of cycles 4 to 11
+    * each integrator's output at the end of PH1 of cycles 3 to 10
     set first = "$&st $&run"
     set second = "$&st $&run"
     let read = 0
     while read < 8
-      let t = (read + 5)*390.625e-9 - 3e-9
+      let t = (read + 4)*390.625e-9 - 3e-9
       meas tran o1 find i(vout1) at=$&t
       meas tran o2 find i(vout2) at=$&t
       set first = "$first $&o1"
       set second = "$second $&o2"
       let read = read + 1
     end
-    echo "1 $first" >> pole_samples.txt
-    echo "2 $second" >> pole_samples.txt
-    meas tran sum1_low min v(sum1) from=1.5u to=4.6875u
-    meas tran sum1_high max v(sum1) from=1.5u to=4.6875u
-    meas tran sum2_low min v(sum2) from=1.5u to=4.6875u
-    meas tran sum2_high max v(sum2) from=1.5u to=4.6875u
+    if run < 2
+      echo "1 $first" >> pole_samples.txt
+    end
+    if run <> 1
+      echo "2 $second" >> pole_samples.txt
+    end
+    meas tran sum1_low min v(sum1) from=1.1u to=4.296875u
+    meas tran sum1_high max v(sum1) from=1.1u to=4.296875u
+    meas tran sum2_low min v(sum2) from=1.1u to=4.296875u
+    meas tran sum2_high max v(sum2) from=1.1u to=4.296875u
     echo "run $&run at state $&st: sum1 $&sum1_low to $&sum1_high V, sum2 $&sum2_low to $&sum2_high V"
     let run = run + 1
   end
