@@ -9,7 +9,10 @@ RREF iref 0 100meg
 CREF iref 0 1p
 XBIAS vdd 0 iref vbn vbnc vbp vbpc bias_bank
 
-* booster cascode line, as in the integrator
+* cascode and booster lines, as in the integrator
+XMLD vbpcl vbpcl vdd vdd sg13_lv_pmos w=8u l=7u as=2.7e-12 ad=2.7e-12 ps=16.7u pd=16.7u
+XMLS vbpcl vm 0 0 sg13_lv_nmos w=12u l=2u ng=6 as=2.5e-12 ad=2.5e-12 ps=20u pd=20u
+XCLD vdd vbpcl vdd vdd sg13_lv_pmos w=80u l=20u ng=4 as=20e-12 ad=20e-12 ps=100u pd=100u
 XMVS vs1 vbp vdd vdd sg13_lv_pmos w=8u l=6u as=2.7e-12 ad=2.7e-12 ps=16.7u pd=16.7u
 XMVC vbc vbpc vs1 vdd sg13_lv_pmos w=4u l=1u as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 XMVCD vbc vbc vm 0 sg13_lv_nmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
@@ -17,21 +20,21 @@ XMVD vm vm 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=1.0e-12 ad=0.76e-12 ps=6.7u pd=4.4
 
 * sampling: the cell under test is diode-connected and takes the node current
 IXS vdd nds 0
-XS vdd 0 nds gs bos cgs vdd 0 vbp vbpc vbc memory_cell
+XS vdd 0 nds gs bos cgs vdd 0 vbp vbpcl vbc memory_cell
 VINS cgs bos dc 0 ac 0
 IINS 0 cgs dc 0 ac 0
 
 * holding: the gate sits at the sampled level and the node on a sampling neighbour
 IXH vdd ndh 0
-XH vdd 0 ndh gh boh cgh 0 vdd vbp vbpc vbc memory_cell
-XN vdd 0 ndh gn bon bon vdd 0 vbp vbpc vbc memory_cell
+XH vdd 0 ndh gh boh cgh 0 vdd vbp vbpcl vbc memory_cell
+XN vdd 0 ndh gn bon bon vdd 0 vbp vbpcl vbc memory_cell
 RGH gh ghs 10meg
 VGH ghs 0 0.45
 VINH cgh boh dc 0 ac 0
 IINH 0 cgh dc 0 ac 0
 
 * output copy: its gate at the held level and its drain on a summing node
-XC vdd 0 outc gh boc cgc vbp vbpc vbc output_copy
+XC vdd 0 outc gh boc cgc vbp vbpcl vbc output_copy
 VOUTC outc 0 0.45
 VINC cgc boc dc 0 ac 0
 IINC 0 cgc dc 0 ac 0

@@ -12,7 +12,7 @@ VDD vdd 0 {vdd}
 
 * Both integrators are preloaded to the same state and then held there. The input stage and the
 * DAC stay static and cancel on SUM1, and a bench source cancels the copy and the DAC on SUM2.
-.param state=0 pulse=2u pulse1=0 pulse2=0
+.param state=0 pulse1=0 pulse2=0
 .param ydac={state >= 0 ? 1 : -1}
 .param hold2={-(0.5*state + 5u*ydac)}
 
@@ -41,14 +41,16 @@ RIN iin 0 100meg
 CIN iin 0 1p
 
 * preload and pulse sources on the summing nodes
+* Each source has 100 Mohm and a pin-sized 20 fF. With 1 pF, as on the IIN pin, the summing node
+* settled too slowly and the bench read 0.83% at -13.6 uA and ff_hot where the integrator gives 0.35%.
 ISUM1 0 sum1 pwl(0 0 {on2} 0 {on2+1n} {state} {off2} {state} {off2+1n} 0
 + {on3} 0 {on3+1n} {pulse1} {off3} {pulse1} {off3+1n} 0)
 RSUM1 sum1 0 100meg
-CSUM1 sum1 0 1p
+CSUM1 sum1 0 20f
 ISUM2 0 sum2 pwl(0 0 {on2} 0 {on2+1n} {state - 5u*ydac} {off2} {state - 5u*ydac} {off2+1n} {hold2}
 + {on3} {hold2} {on3+1n} {hold2 + pulse2} {off3} {hold2 + pulse2} {off3+1n} {hold2})
 RSUM2 sum2 0 100meg
-CSUM2 sum2 0 1p
+CSUM2 sum2 0 20f
 
 * the loop without its comparator feedback
 XIN vdd 0 iin inp sum1 vdd 0 0 vdd vbn vbnc vbp vbpc input_stage
@@ -69,7 +71,7 @@ set num_threads=1
 
 * With two integrators in place, Newton, gmin and source stepping often find no operating point.
 * A pseudo-transient of 30 us, long enough for the bias filters, finds it every time.
-optran 0 0 0 100n 30u 0
+optran 0 0 0 20n 30u 0
 
 save i(vout1) i(vout2) v(sum1) v(sum2)
 let states = vector(5)
@@ -78,6 +80,7 @@ let states[1] = 6.8e-6
 let states[2] = -6.8e-6
 let states[3] = 13.6e-6
 let states[4] = -13.6e-6
+let amplitude = 2e-6
 let k = 0
 let run = 0
 let read = 0
@@ -90,10 +93,10 @@ while k < 5
     alterparam pulse1 = 0
     alterparam pulse2 = 0
     if run = 1
-      alterparam pulse1 = 2u
+      alterparam pulse1 = $&amplitude
     end
     if run = 2
-      alterparam pulse2 = 2u
+      alterparam pulse2 = $&amplitude
     end
     reset
     tran 20n 4.296875u

@@ -35,8 +35,10 @@ XCLOCK vdd 0 clk rst_n 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat latb clear 
 ISTEP 0 sum1 pwl(0 -5u {2.5*period+15n} -5u {2.5*period+16n} {first} {3*period+4n} {first}
 + {3*period+5n} -5u {3.5*period+15n} -5u {3.5*period+16n} {second} {4*period+high+4n} {second}
 + {4*period+high+5n} -5u)
+* The step source has a pin-sized 20 fF. With 1 pF on the summing node, cell A's settling read
+* 0.119% at ff_hot against 0.003% with the node as it is in the modulator.
 RSTEP sum1 0 100meg
-CSTEP sum1 0 1p
+CSTEP sum1 0 20f
 IIN 0 iin 0
 RIN iin 0 100meg
 CIN iin 0 1p
@@ -95,7 +97,10 @@ let settling_b_pct = 100*abs(b_normal - settled)*2/27.2u
 let droop_a_pct = 100*abs(b_end - b_late)*2/27.2u
 echo "cell_b_droop_correction_pct = $&droop_a_pct"
 echo "settling_b_pct = $&settling_b_pct"
-let settling_error_pct = max(vector(settling_a_pct, settling_b_pct))
+let settling_error_pct = settling_a_pct
+if settling_b_pct > settling_a_pct
+  let settling_error_pct = settling_b_pct
+end
 echo "settling_error_pct = $&settling_error_pct"
 .endc
 .end
