@@ -56,10 +56,20 @@ XLOADS sum2s vbp vdd vdd sg13_lv_pmos w=100u l=6u ng=10 as=20e-12 ad=20e-12 ps=1
 XLOADC sum2 vbpc sum2s vdd sg13_lv_pmos w=50u l=1u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u
 XLOAD sum2 sum2 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=1.0e-12 ad=0.76e-12 ps=6.7u pd=4.4u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save i(vout)
+
+* as in the pole bench, the operating point comes from a pseudo-transient
+optran 0 0 0 20n 30u 0
+let settling_a_pct = 0
+let settling_b_pct = 0
+let droop_b_pct = 0
+let droop_a_pct = 0
+let settling_a = 0
+let slope = 0
+let settled = 0
 
 * Cell A, a normal and a four times longer PH1 in cycle 3. OUT carries cell B's copy, so its
 * drift over the longer phase is cell B's droop, which moves cell A's target and is taken out.
