@@ -1,34 +1,0 @@
-Whole modulator at a DC input, bitstream mean over bits 17 to 144
-
-.include ../cells/newsid.spice
-
-.param period=390.625n
-VDD vdd 0 {vdd}
-
-* reference and input currents, each from a source with 100 Mohm and 1 pF
-IREF vdd iref 10u
-RREF iref 0 100meg
-CREF iref 0 1p
-IIN 0 iin {iin}
-RIN iin 0 100meg
-CIN iin 0 1p
-VIIN iin_value 0 {iin}
-
-* clock through a kit buffer, reset through 1 kohm
-VCLK clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-XCLK clk clk_src vdd 0 sg13g2_buf_1
-VRST rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
-RRST rst_src rst_n 1k
-
-* The test logic does not act in normal mode: from reset on it holds PARK, UP, DOWN, TEN and
-* CLRQ low. This run therefore takes the core with those lines at their idle levels and leaves
-* out the d_cosim instance, whose event handling doubles the simulator's time steps.
-XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
-
-.option method=gear
-.control
-set num_threads=1
-op
-print v(xdut.xint1.vbc) v(xdut.sum1) v(xdut.sum2)
-.endc
-.end
