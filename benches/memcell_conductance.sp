@@ -10,7 +10,7 @@ CREF iref 0 1p
 XBIAS vdd 0 iref vbn vbnc vbp vbpc bias_bank
 
 * cascode and booster lines, as in the integrator
-XMLD vbpcl vbpcl vdd vdd sg13_lv_pmos w=8u l=7u as=2.7e-12 ad=2.7e-12 ps=16.7u pd=16.7u
+XMLD vbpcl vbpcl vdd vdd sg13_lv_pmos w=5u l=7u as=1.7e-12 ad=1.7e-12 ps=10.7u pd=10.7u
 XMLS vbpcl vm 0 0 sg13_lv_nmos w=12u l=2u ng=6 as=2.5e-12 ad=2.5e-12 ps=20u pd=20u
 XCLD vdd vbpcl vdd vdd sg13_lv_pmos w=80u l=20u ng=4 as=20e-12 ad=20e-12 ps=100u pd=100u
 XMVS vs1 vbp vdd vdd sg13_lv_pmos w=8u l=6u as=2.7e-12 ad=2.7e-12 ps=16.7u pd=16.7u

@@ -33,7 +33,7 @@ XRF VBP VBPF VSS rhigh w=0.5e-6 l=34e-6 $ 100 kohm against about 18 pF of source
 * Each integrator makes its own PMOS cascode line and leaves the bank's VBPC unused. On the shared
 * line, the drain swings of one integrator's cascodes moved the other's sources, and the pulse
 * response drifted off a geometric sequence (0.30 to 0.61% pole error over eight reads at tt).
-XMLD VBPCL VBPCL VDD VDD sg13_lv_pmos w=8u l=7u as=2.7e-12 ad=2.7e-12 ps=16.7u pd=16.7u $ 6 uA, leaves the sources 0.2 V at ss_cold so the cascodes keep room at the top of SUM
+XMLD VBPCL VBPCL VDD VDD sg13_lv_pmos w=5u l=7u as=1.7e-12 ad=1.7e-12 ps=10.7u pd=10.7u $ 6 uA, near the bank's level; 3 um starved the cascodes and 8 um the sources at ss_cold
 XMLS VBPCL VM VSS VSS sg13_lv_nmos w=12u l=2u ng=6 as=2.5e-12 ad=2.5e-12 ps=20u pd=20u $ three booster-device copies, 6 uA
 XCLD VDD VBPCL VDD VDD sg13_lv_pmos w=80u l=20u ng=4 as=20e-12 ad=20e-12 ps=100u pd=100u $ about 11 pF in inversion, takes the cascodes' edge charge
 
