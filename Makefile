@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 VVP = build/rtl/newsid_test.vvp
 CORES ?= $(shell nproc)
 
-.PHONY: all rtl test typical gmid pending clean
+.PHONY: all rtl gds layout-picture test typical gmid pending clean
 
-all: rtl
+all: rtl gds
 
 rtl: $(VVP)
 
@@ -15,7 +15,26 @@ $(VVP): rtl/newsid_test.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-test: rtl
+# Layout of the first integrator, drawn with gdstk over the kit's PCells
+LAYOUT_BASE_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_PYTHON = build/layout-venv/bin/python
+LAYOUT_VENV = build/layout-venv/installed
+GDS = build/gds/si_integrator.gds
+
+gds: $(GDS)
+
+$(LAYOUT_VENV): layout/requirements.txt
+	$(LAYOUT_BASE_PYTHON) -m venv --system-site-packages build/layout-venv
+	$(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check -r layout/requirements.txt
+	touch $@
+
+$(GDS): layout/si_integrator.py $(LAYOUT_VENV)
+	$(LAYOUT_PYTHON) layout/si_integrator.py --output $@
+
+layout-picture: $(GDS)
+	$(LAYOUT_PYTHON) layout/picture.py $(GDS) doc/si_integrator_layout.png
+
+test: rtl gds
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -17,7 +17,7 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 LABEL_TYPE = 25
 
-# pin shapes, text and the bulk marker the PCells leave on MOS devices are not ours to keep
+# PCell pin shapes and text, and the Substrate marker that MOS PCells put on a drain
 DROPPED = {(8, 2), (5, 2), (1, 2), (31, 2), (63, 0)}
 DROPPED_MOS = DROPPED | {(40, 0)}
 
@@ -123,16 +123,9 @@ class Mos:
                     trimmed.add(polygon.copy())
         for i, side in ends.items():
             x = self.strip_x(i)
-            count = 1
-            if side == "top":
-                high = self.top - 0.07
-                low = high - count * 0.34 + 0.18
-            else:
-                low = self.y + 0.07
-                high = low + count * 0.34 - 0.18
-            for k in range(count):
-                rect(CONT, x - 0.08, low + k * 0.34, x + 0.08, low + k * 0.34 + 0.16)
-            rect(METAL[1], x - 0.08, low - 0.05, x + 0.08, high + 0.05)
+            low = self.top - 0.23 if side == "top" else self.y + 0.07
+            rect(CONT, x - 0.08, low, x + 0.08, low + 0.16)
+            rect(METAL[1], x - 0.08, low - 0.05, x + 0.08, low + 0.21)
         return library[name]
 
     def strip_x(self, index):
@@ -148,7 +141,7 @@ class Mos:
     def right(self):
         return self.x + 0.3 + self.fingers * self.pitch
 
-    def gate_bar(self, side, fingers=None):
+    def gate_bar(self, side, fingers=None, contacted=True):
         """Poly bar over the gate ends with contacts and a Metal1 bar; returns the bar's centre y."""
         fingers = range(self.fingers) if fingers is None else fingers
         half = max(self.length, 0.36) / 2
@@ -159,6 +152,8 @@ class Mos:
         else:
             base, sign = self.y, -1
         rect(POLY, left, base + sign * 0.16, right, base + sign * 0.46)
+        if not contacted:
+            return base + sign * 0.31
         # long gates sit 0.11 um from their strips, so the bar's Metal1 is pulled in to keep 0.18 um
         inset = 0.07 if self.length > 0.5 else 0.0
         rect(METAL[1], left + inset, base + sign * 0.18, right - inset, base + sign * 0.44)
@@ -170,17 +165,14 @@ class Mos:
                 rect(CONT, cx, base + sign * 0.23, cx + 0.16, base + sign * 0.39)
         return base + sign * 0.31
 
-    def strap(self, net, y, level=2, reach=None):
-        """Joins the strips of one net with a horizontal wire at y, one via on each strip."""
-        xs = [self.strip_x(i) for i, name in enumerate(self.strips) if name == net]
-        for x in xs:
-            via(x, y, 1, level)
-        left, right = min(xs), max(xs)
-        if reach is not None:
-            left, right = min(left, reach), max(right, reach)
-        if right > left:
-            hwire(level, left, right, y)
-        return xs
+    def gate_tap(self, side, x):
+        """Two contacts on an uncontacted gate bar at x, under a Metal1 pad with a via up to Metal2."""
+        y = self.top + 0.31 if side == "top" else self.y - 0.31
+        for cx in (x - 0.25, x + 0.09):
+            rect(CONT, cx, y - 0.08, cx + 0.16, y + 0.08)
+        rect(METAL[1], x - 0.45, y - 0.13, x + 0.45, y + 0.13)
+        via(x, y, 1, 2, pad1=False)
+        return y
 
     def extend(self, index, y):
         """Carries a strip's Metal1 on to y, above or below the device."""
@@ -223,8 +215,8 @@ def main():
     write(options.output)
 
 
-WIDTH = 106.0
-SHIFT = 1.7
+WIDTH = 116.0
+SHIFT = 7.8
 
 
 def placer(mirror):
@@ -253,6 +245,19 @@ def riser(x, y0, y1, lower0=1, lower1=1, pad0=True, pad1=True):
     vwire(3, x, min(y0, y1), max(y0, y1))
 
 
+def bar_via(device, x, upper=2):
+    via(x, device.top + 0.31, 1, upper, pad1=False)
+
+
+def strap(device, net, y, reach=()):
+    """Joins the strips of one net with a Metal2 wire at y, one via on each strip."""
+    xs = [device.strip_x(i) for i, name in enumerate(device.strips) if name == net]
+    for x in xs:
+        via(x, y, 1, 2)
+    xs += list(reach)
+    hwire(2, min(xs), max(xs), y)
+
+
 def memory_cell(name, mirror):
     place, at = placer(mirror), mirrored(mirror)
 
@@ -263,73 +268,74 @@ def memory_cell(name, mirror):
     x, bb, bl = name + "_X", name + "_BB", name + "_BL"
     ph, phb = ("PH1E", "PH1EB") if name == "A" else ("PH2E", "PH2EB")
 
-    # gate capacitor, two fingers in a well on VSS with its tie between them
-    caps = [place("pmos", 25, 10, 1, offset, 3.0, ["VSS", "VSS"], g) for offset in (1.0, 13.7)]
-    left, right = span(0.69, 24.69)
-    well(left, 2.69, right, 28.5)
-    tap("ntap1", min(span(12.2, 13.2)), 3.0, 25.0, horizontal=False)
+    # gate capacitor: three fingers under two, in one well on VSS with its tie between the rows
+    capbot = place("pmos", 10, 10, 3, 1.0, 3.0, ["VSS"] * 4, g)
+    captop = place("pmos", 10, 10, 2, 1.0, 15.4, ["VSS"] * 3, g)
+    tap("ntap1", min(span(1.0, 20.0)), 13.5, 19.0)
+    left, right = span(0.69, 32.75)
+    well(left, 2.69, right, 14.9)
+    left, right = span(0.69, 22.37)
+    well(left, 2.69, right, 25.71)
 
     # gate switch: PMOS in its own small well, NMOS beside it, tops aligned under the clock bars.
     # Each switch contacts the drain node only at its top end and the held gate only at its bottom
     # end, because full-length strips facing each other cost about 0.3 fF of drain-to-gate coupling.
     ends = {n: "top", g: "bottom"}
-    dp = place("pmos", 1, 0.13, 1, 26.95, 4.2, [g, g], ph, ends)
-    sp = place("pmos", 2, 0.13, 1, 28.0, 3.2, [g, n], phb, ends)
-    sn = place("nmos", 1, 0.13, 1, 29.5, 4.2, [n, g], ph, ends)
-    dn = place("nmos", 0.5, 0.13, 1, 30.55, 4.7, [g, g], phb, ends)
-    left, right = span(26.5, 29.15)
+    dp = place("pmos", 1, 0.13, 1, 35.05, 4.2, [g, g], ph, ends)
+    sp = place("pmos", 2, 0.13, 1, 36.1, 3.2, [g, n], phb, ends)
+    sn = place("nmos", 1, 0.13, 1, 37.6, 4.2, [n, g], ph, ends)
+    dn = place("nmos", 0.5, 0.13, 1, 38.65, 4.7, [g, g], phb, ends)
+    left, right = span(34.6, 37.25)
     well(left, 2.9, right, 7.4)
-    tap("ntap1", min(span(26.9, 28.7)), 6.1, 1.8)
+    tap("ntap1", min(span(35.0, 36.8)), 6.1, 1.8)
 
     # memory transistor; in cell B the half-size copy sits between its two fingers
     if name == "A":
-        memory = [place("nmos", 2, 2, 2, 32.2, 3.0, ["VSS", x, "VSS"], g)]
+        memory = [place("nmos", 2, 2, 2, 40.3, 3.0, ["VSS", x, "VSS"], g)]
+        bus_end = 45.36
     else:
-        memory = [place("nmos", 2, 2, 2, 32.2, 3.0, [x, "VSS", "OX"], g),
-                  place("nmos", 2, 2, 1, 37.55, 3.0, ["VSS", x], g)]
+        memory = [place("nmos", 2, 2, 2, 40.3, 3.0, [x, "VSS", "OX"], g),
+                  place("nmos", 2, 2, 1, 45.65, 3.0, ["VSS", x], g)]
+        bus_end = 48.33
 
-    # cascode, and the booster beside it: replica, its cascode, compensation
-    mc = place("nmos", 16, 1, 2, 30.6, 10.0, [x, n, x], c)
-    booster = 35.0 if name == "A" else 36.6
-    mb = place("nmos", 2, 2, 2, booster, 10.0, ["VSS", bb, "VSS"], x)
-    mbc = place("nmos", 2, 1, 1, booster + 2.38, 14.0, [bb, c], "VBC")
-    cb = place("nmos", 4, 4, 1, booster, 20.0, ["VSS", "VSS"], c)
-
-    # PMOS source cascode, booster load and its cascode in the upper well
-    mp2 = place("pmos", 25, 1, 2, 27.62, 33.7, [ps, n, ps], "VBPC")
-    c_column = booster + 3.91
-    mblc = place("pmos", 4, 1, 1, c_column - 1.53, 54.7, [bl, c], "VBPC")
-    if name == "A":
-        mbl = place("pmos", 8, 6, 1, 31.0, 44.7, ["VDD", bl], "VBPF")
-    else:
-        mbl = place("pmos", 8, 6, 1, c_column - 1.53, 44.7, [bl, "VDD"], "VBPF")
-
-    # held-gate bus along the bottom edge, under a VSS Metal2 shield
-    for device in caps + memory:
+    # held-gate bus on Metal2 along the bottom edge. The capacitor rows are joined by their poly
+    # bars and tapped once at the inner end, and no metal is laid over the capacitor, since every
+    # fF on the held gate costs settling at ff_hot.
+    capbot.gate_bar("bottom", contacted=False)
+    captop.gate_bar("top", contacted=False)
+    capbot.gate_tap("bottom", at(31.0))
+    captop.gate_tap("top", at(21.0))
+    vwire(2, at(22.5), 2.7, captop.top + 0.31)
+    hwire(2, *sorted((at(21.0), at(22.5))), captop.top + 0.31)
+    for device in memory:
         device.gate_bar("bottom")
-    bus_end = 37.26 if name == "A" else 40.23
-    left, right = span(1.34, bus_end)
-    rect(METAL[1], left, 2.56, right, 2.82)
+        via(sum(device.gate_x(i) for i in range(device.fingers)) / device.fingers, 2.69, 1, 2, pad1=False)
+    left, right = span(22.5, bus_end)
+    hwire(2, left, right, 2.7, width=0.39)
     for device in (dp, sp, sn, dn):
         for index, net in enumerate(device.strips):
             if net == g:
-                device.extend(index, 2.6)
-    left, right = span(0.5, 37.6 if name == "A" else 41.3)
-    rect(METAL[2], left, 0.9, right, 3.395)
-    left, right = span(0.5, 24.9)
-    rect(METAL[2], left, 0.9, right, 28.6)
-    for y in (5.0, 10.0, 15.0, 20.0, 25.0):
-        for device in caps:
-            for index in range(2):
-                via(device.strip_x(index), y, 1, 2)
-        via(at(12.7), y, 1, 2)
-    for offset in range(2, 37, 3):
+                device.extend(index, 2.55)
+                via(device.strip_x(index), 2.7, 1, 2)
+    label(g, at(22.5), 10.0, 2)
+
+    # VSS band under the bus, capacitor strips and their well tie joined on Metal1
+    left, right = span(0.5, bus_end + 0.35)
+    rect(METAL[2], left, 0.9, right, 2.0)
+    for offset in range(2, int(bus_end), 3):
         via(at(offset), 1.3, 1, 2)
-    for device in memory:
-        for index, net in enumerate(device.strips):
-            if net == "VSS":
-                via(device.strip_x(index), 3.2, 1, 2)
-    label(g, at(20.0), 2.69, 1)
+    for device, y in ((capbot, 13.9), (captop, 13.9)):
+        for index in range(len(device.strips)):
+            device.extend(index, y)
+    left, right = span(0.4, 32.37)
+    rect(METAL[1], left, 13.68, right, 13.98)
+    via(at(0.6), 13.83, 1, 2)
+    vwire(2, at(0.6), 1.3, 13.83)
+    vss = [d.strip_x(i) for d in memory for i, net in enumerate(d.strips) if net == "VSS"]
+    for strip in vss:
+        via(strip, 3.5, 1, 3)
+    hwire(3, *sorted((at(34.0), max(vss, key=lambda strip: abs(strip - at(34.0))))), 3.5)
+    riser(at(34.0), 1.5, 29.0, 2, 1)
 
     # switch clocks on Metal4, the drain node's riser passing between them on Metal3
     for device in (dp, sp, sn, dn):
@@ -345,145 +351,141 @@ def memory_cell(name, mirror):
     hwire(4, *sorted((sp.gate_x(0), dn.gate_x(0))), 6.9)
     label(ph, dp.gate_x(0), 6.3, 4)
     label(phb, dn.gate_x(0), 6.9, 4)
+    riser(at(35.9), 6.6, 32.7)
 
-    # drain node: jumper across the switch tops, then a Metal3 riser past the cascode
+    # drain node: jumper across the switch tops, then a Metal3 riser to the PMOS cascode
     rect(METAL[1], min(sp.net_x(n), sn.net_x(n)) - 0.08, 4.87, max(sp.net_x(n), sn.net_x(n)) + 0.08, 5.17)
-    riser(at(29.15), 5.02, 34.0)
-    via(mc.net_x(n), 25.0, 1, 2)
-    hwire(2, *sorted((at(29.15), mc.net_x(n))), 25.0)
-    via(at(29.15), 25.0, 2, 3)
-    label(n, at(29.15), 20.0, 3)
+    riser(at(37.25), 5.02, 34.0)
+    label(n, at(37.25), 20.0, 3)
 
-    # memory drain X to the cascode source and the replica gate
-    mb.gate_bar("bottom")
-    for index in (0, 2):
-        via(mc.strip_x(index), 10.5, 1, 2)
-    hwire(2, *sorted((mc.strip_x(0), mc.strip_x(2))), 10.5)
+    # cascode, drain node on two strips, X on three
+    mc = place("nmos", 8, 1, 4, 38.6, 9.0, [x, n, x, n, x], c)
+    strap(mc, n, 15.0, reach=[at(37.25)])
+    via(at(37.25), 15.0, 2, 3)
+    strap(mc, x, 10.0, reach=[at(37.9)])
     if name == "A":
-        inner = mc.strip_x(2)
-        drain = memory[0].net_x(x)
-        rect(METAL[1], drain - 0.08, 5.0, drain + 0.08, 9.82)
-        rect(METAL[1], inner - 0.08, 9.56, inner + 0.08, 10.1)
-        rect(METAL[1], inner - 0.08, 9.56, at(35.41), 9.82)
+        drain, inner = memory[0].net_x(x), mc.net_x(x, 2)
+        rect(METAL[1], drain - 0.08, 5.0, drain + 0.08, 8.75)
+        rect(METAL[1], min(drain, inner) - 0.08, 8.45, max(drain, inner) + 0.08, 8.75)
+        rect(METAL[1], inner - 0.08, 8.45, inner + 0.08, 9.1)
     else:
-        memory[0].strap(x, 4.6)
-        memory[1].strap(x, 4.6)
-        hwire(2, *sorted((at(32.35), memory[1].net_x(x))), 4.6)
-        drain = memory[1].net_x(x)
-        rect(METAL[1], drain - 0.08, 5.0, drain + 0.08, 9.82)
-        riser(at(32.35), 4.6, 10.5, 2, 2)
+        strap(memory[0], x, 4.6)
+        strap(memory[1], x, 4.6, reach=[at(40.45)])
+        riser(at(40.45), 4.6, 10.0, 2, 2)
 
-    # replica drain up into its cascode
-    rect(METAL[1], mb.net_x(bb) - 0.08, 11.9, mb.net_x(bb) + 0.08, 14.1)
+    # X up to the booster's replica gate, which sits above the capacitor's lower row
+    riser(at(37.9), 10.0, 15.89, 2, 2)
+    booster = 26.0 if name == "A" else 29.0
+    hwire(2, *sorted((at(37.9), at(booster + 3.0))), 15.89)
 
-    # booster output C: cascode gate, compensation, booster load cascode
+    # booster: replica of the memory device, its cascode, compensation; VSS up to the tie row
+    mb = place("nmos", 2, 2, 2, booster, 16.2, ["VSS", bb, "VSS"], x)
+    mbc = place("nmos", 2, 1, 1, booster + 2.38, 19.7, [bb, c], "VBC")
+    cb = place("nmos", 4, 4, 1, booster, 23.2, ["VSS", "VSS"], c)
+    mb.gate_bar("bottom")
+    via(at(booster + 3.0), 15.89, 1, 2, pad1=False)
+    rect(METAL[1], mb.net_x(bb) - 0.08, 18.1, mb.net_x(bb) + 0.08, 19.8)
+    strap(mb, "VSS", 16.6, reach=[at(23.5)])
+    strap(cb, "VSS", 25.2, reach=[at(23.5)])
+    vwire(2, at(23.5), 16.6, 29.0)
+    via(at(23.5), 29.0, 1, 2)
+
+    # C: cascode gate, compensation plate, booster cascode drain, up to the load cascode
+    column = at(32.0 if name == "A" else 29.33)
     mc.gate_bar("top")
-    cb.gate_bar("top")
     mbc.gate_bar("top")
-    via(mc.net_x(n), mc.top + 0.31, 1, 2, pad1=False)
-    via(cb.gate_x(0), cb.top + 0.31, 1, 2, pad1=False)
-    vwire(2, cb.gate_x(0), cb.top + 0.31, 26.31)
-    hwire(2, *sorted((mc.net_x(n), at(c_column))), 26.31)
-    riser(at(c_column), 15.0, 55.0)
-    via(at(c_column), 26.31, 2, 3)
-    label(c, at(c_column), 30.0, 3)
+    cb.gate_bar("top")
+    bar_via(mc, mc.net_x(x, 1))
+    hwire(2, *sorted((mc.net_x(x, 1), column)), 17.31)
+    via(mbc.net_x(c), 20.7, 1, 2)
+    hwire(2, *sorted((mbc.net_x(c), column)), 20.7)
+    bar_via(cb, cb.gate_x(0))
+    hwire(2, *sorted((cb.gate_x(0), column)), 27.51)
+    for y in (17.31, 20.7, 27.51):
+        via(column, y, 2, 3)
+    riser(column, 17.31, 43.0, 2, 1)
+    label(c, column, 30.0, 3)
 
     # booster cascode bias from the VBC line
-    riser(mbc.gate_x(0), 16.31, 31.3, 1, 4, pad0=False)
+    riser(mbc.gate_x(0), 22.01, 31.4, 1, 4, pad0=False)
 
-    # local VSS column: replica sources, compensation plates, shield and tie row
-    column = at(34.4) if name == "A" else mb.net_x("VSS", 1)
-    far = at(47.41) if name == "B" else mb.strip_x(2 if not mirror else 0)
-    hwire(2, *sorted((column, far)), 11.0)
-    hwire(2, *sorted((column, at(47.03) if name == "B" else cb.strip_x(1))), 21.0)
-    for device, y in ((mb, 11.0), (cb, 21.0)):
-        for index, net in enumerate(device.strips):
-            if net == "VSS":
-                via(device.strip_x(index), y, 1, 2)
-    for y in (11.0, 21.0):
-        via(column, y, 2, 3)
-    riser(column, 3.2, 29.0, 2, 1)
-
-    # switch well tie up to the VDD row
-    riser(at(27.8), 6.6, 32.7)
-
-    # upper well: cascode gates, load gates and the drain strips between the two loads
+    # upper well: source cascode, booster load and its cascode
+    mp2 = place("pmos", 10, 1, 5, 35.72, 33.7, [ps, n, ps, n, ps, n], "VBPC")
+    if name == "A":
+        mbl = place("pmos", 8, 6, 1, 24.09, 33.7, ["VDD", bl], "VBPF")
+        mblc = place("pmos", 4, 1, 1, 30.47, 42.6, [bl, c], "VBPC")
+    else:
+        mbl = place("pmos", 8, 6, 1, 27.8, 33.7, [bl, "VDD"], "VBPF")
+        mblc = place("pmos", 4, 1, 1, 27.8, 42.6, [bl, c], "VBPC")
+    load_pair(mbl, mblc, bl)
     mp2.gate_bar("top")
-    mblc.gate_bar("top")
-    mbl.gate_bar("top")
-    mp2.strap(ps, 57.5)
-    riser(at(30.53), 57.5, 65.0 if name == "A" else 66.5, 2, 2)
-    for device in (mp2, mblc):
-        centre = sum(device.gate_x(i) for i in range(device.fingers)) / device.fingers
-        via(centre, device.top + 0.31, 1, 2, pad1=False)
-        vwire(2, centre, device.top + 0.31, 59.8)
-    load = mbl.net_x(bl)
-    rect(METAL[1], load - 0.08, mbl.top - 0.1, load + 0.08, mblc.y + 0.1)
-    vdd = mbl.net_x("VDD")
-    rect(METAL[1], vdd - 0.08, mbl.top - 0.1, vdd + 0.08, 60.8)
-    riser(mbl.gate_x(0), mbl.top + 0.31, 62.19, pad0=False, pad1=False)
+    strap(mp2, n, 35.0)
+    strap(mp2, ps, 43.0)
+    bar_via(mp2, mp2.gate_x(2))
+    vwire(2, mp2.gate_x(2), mp2.top + 0.31, 47.5)
+    riser(at(41.39), 43.0, 67.5 if name == "A" else 64.5, 2, 2)
+    via(at(41.39), 53.0 if name == "A" else 56.0, 2, 3)
     return memory
 
 
 def output_copy(memory):
     place, at = placer(True), mirrored(True)
 
-    # copy cascode above the copy device, its gate bar at the bottom, out of the way of CB
-    mcc = place("nmos", 16, 1, 1, 34.3, 10.0, ["OX", "OUT"], "CO")
-    ox, copy = memory[0].net_x("OX"), mcc.net_x("OX")
-    rect(METAL[1], ox - 0.08, 5.0, ox + 0.08, 8.65)
-    rect(METAL[1], copy, 8.35, ox, 8.65)
-    rect(METAL[1], copy - 0.08, 8.35, copy + 0.08, 10.1)
+    # copy cascode beside the cell's cascode, OX strips joined to the copy device below
+    mcc = place("nmos", 8, 1, 2, 45.0, 9.0, ["OX", "OUT", "OX"], "CO")
+    ox = memory[0].net_x("OX")
+    above = min((mcc.net_x("OX", i) for i in (0, 1)), key=lambda x: abs(x - ox))
+    rect(METAL[1], min(ox, above) - 0.08, 5.0, max(ox, above) + 0.08, 9.1)
+    strap(mcc, "OX", 10.0)
     label("OX", ox, 7.0, 1)
 
-    # copy booster: replica on OX, its cascode, compensation
-    mbo = place("nmos", 2, 2, 2, 42.5, 10.0, ["VSS", "BBO", "VSS"], "OX")
-    mboc = place("nmos", 2, 1, 1, 44.88, 14.0, ["BBO", "CO"], "VBC")
-    cbo = place("nmos", 4, 4, 1, 42.5, 20.0, ["VSS", "VSS"], "CO")
-    rect(METAL[1], mbo.net_x("BBO") - 0.08, 11.9, mbo.net_x("BBO") + 0.08, 14.1)
+    # copy booster above the capacitor, beside cell B's booster
+    mbo = place("nmos", 2, 2, 2, 23.2, 16.2, ["VSS", "BBO", "VSS"], "OX")
+    mboc = place("nmos", 2, 1, 1, 25.58, 19.7, ["BBO", "CO"], "VBC")
+    cbo = place("nmos", 4, 4, 1, 23.2, 23.2, ["VSS", "VSS"], "CO")
     mbo.gate_bar("bottom")
-    via(ox, 8.5, 1, 2)
-    hwire(2, *sorted((ox, at(43.3))), 8.5)
-    vwire(2, at(43.3), 8.5, 9.69)
-    via(at(43.3), 9.69, 1, 2, pad1=False)
-    for index, net in enumerate(mbo.strips):
-        if net == "VSS":
-            via(mbo.strip_x(index), 11.0, 1, 2)
-    for index in range(2):
-        via(cbo.strip_x(index), 21.0, 1, 2)
+    rect(METAL[1], mbo.net_x("BBO") - 0.08, 18.1, mbo.net_x("BBO") + 0.08, 19.8)
+    strap(mbo, "VSS", 16.6)
+    strap(cbo, "VSS", 25.2)
 
-    # CO: copy cascode gate, booster cascode drain, compensation, PMOS load cascode
-    mcc.gate_bar("bottom")
+    # OX on Metal4 from the copy cascode over to the replica gate
+    riser(at(47.91), 10.0, 18.9, 2, 4)
+    hwire(4, *sorted((at(47.91), at(24.5))), 18.9)
+    riser(at(24.5), 15.89, 18.9, 1, 4, pad0=False)
+
+    # CO: copy cascode gate on Metal4, booster cascode drain, compensation, load cascode
+    column = at(25.65)
+    mcc.gate_bar("top")
     mboc.gate_bar("top")
     cbo.gate_bar("top")
-    riser(mcc.gate_x(0), 9.69, 27.5, 1, 1, pad0=False)
-    via(mcc.gate_x(0), 27.5, 3, 4)
-    hwire(4, *sorted((at(25.35), at(46.41))), 27.5)
-    riser(at(46.41), 15.0, 27.5)
-    via(at(46.41), 27.5, 3, 4)
-    via(cbo.gate_x(0), 24.31, 1, 2, pad1=False)
-    hwire(2, *sorted((cbo.gate_x(0), at(46.41))), 24.31)
-    via(at(46.41), 24.31, 2, 3)
-    riser(at(25.35), 27.5, 55.0)
-    via(at(25.35), 27.5, 3, 4)
-    riser(mboc.gate_x(0), 16.31, 31.3, 1, 4, pad0=False)
-    label("CO", at(46.41), 20.0, 3)
+    via(at(45.7), mcc.top + 0.31, 1, 4, pad1=False)
+    hwire(4, *sorted((at(45.7), column)), 17.31)
+    via(column, 17.31, 3, 4)
+    via(mboc.net_x("CO"), 20.7, 1, 2)
+    hwire(2, *sorted((mboc.net_x("CO"), column)), 20.7)
+    bar_via(cbo, cbo.gate_x(0))
+    hwire(2, *sorted((cbo.gate_x(0), column)), 27.51)
+    for y in (20.7, 27.51):
+        via(column, y, 2, 3)
+    riser(column, 17.31, 43.0, 3, 1)
+    riser(mboc.gate_x(0), 22.01, 31.4, 1, 4, pad0=False)
+    label("CO", column, 30.0, 3)
 
-    # OUT from the copy cascode to the PMOS cascode of the copy source
-    mck = place("pmos", 25, 1, 1, 33.0, 33.7, ["OPS", "OUT"], "VBPC")
+    # OUT from the copy cascode up to the PMOS cascode of the copy source
+    mck = place("pmos", 25 / 3, 1, 3, 45.0, 33.7, ["OPS", "OUT", "OPS", "OUT"], "VBPC")
     out = mcc.net_x("OUT")
-    riser(out, 20.0, 30.5, 1, 2)
-    hwire(2, *sorted((out, mck.net_x("OUT"))), 30.5)
-    riser(mck.net_x("OUT"), 30.5, 34.0, 2, 1)
+    riser(out, 13.0, 34.0)
+    strap(mck, "OUT", 34.6)
+    strap(mck, "OPS", 41.0)
     label("OUT", out, 25.0, 3)
     mck.gate_bar("top")
-    via(mck.gate_x(0), mck.top + 0.31, 1, 2, pad1=False)
-    vwire(2, mck.gate_x(0), mck.top + 0.31, 59.8)
-    riser(mck.net_x("OPS"), 57.5, 68.0, 1, 2)
+    bar_via(mck, mck.gate_x(0))
+    vwire(2, mck.gate_x(0), mck.top + 0.31, 47.5)
+    riser(at(47.91), 41.0, 54.5, 2, 2)
 
     # copy booster load and its cascode
-    mbol = place("pmos", 8, 6, 1, 20.2, 44.7, ["VDD", "BOL"], "VBPF")
-    mbolc = place("pmos", 4, 1, 1, 25.2, 54.7, ["CO", "BOL"], "VBPC")
+    mbol = place("pmos", 8, 6, 1, 20.5, 33.7, ["VDD", "BOL"], "VBPF")
+    mbolc = place("pmos", 4, 1, 1, 25.5, 42.6, ["CO", "BOL"], "VBPC")
     load_pair(mbol, mbolc, "BOL")
 
 
@@ -494,45 +496,46 @@ def load_pair(load, cascode, net):
     x = load.net_x(net)
     rect(METAL[1], x - 0.08, load.top - 0.1, x + 0.08, cascode.y + 0.1)
     vdd = load.net_x("VDD")
-    rect(METAL[1], vdd - 0.08, load.top - 0.1, vdd + 0.08, 60.8)
-    riser(load.gate_x(0), load.top + 0.31, 62.19, pad0=False, pad1=False)
-    via(cascode.gate_x(0), cascode.top + 0.31, 1, 2, pad1=False)
-    vwire(2, cascode.gate_x(0), cascode.top + 0.31, 59.8)
+    rect(METAL[1], vdd - 0.08, load.top - 0.1, vdd + 0.08, 48.9)
+    riser(load.gate_x(0), load.top + 0.31, 50.19, pad0=False, pad1=False)
+    bar_via(cascode, cascode.gate_x(0))
+    vwire(2, cascode.gate_x(0), cascode.top + 0.31, 47.5)
 
 
 def bias_line():
     """VBC generator: PMOS source and cascode in the upper well, NMOS diodes and capacitor outside it."""
-    mvs = Mos("pmos", 8, 6, 1, 20.2, 44.7, ["VDD", "VS1"], "VBPF")
-    mvc = Mos("pmos", 4, 1, 1, 25.2, 54.7, ["VBC", "VS1"], "VBPC")
+    mvs = Mos("pmos", 8, 6, 1, 15.5, 33.7, ["VDD", "VS1"], "VBPF")
+    mvc = Mos("pmos", 4, 1, 1, 20.5, 42.6, ["VBC", "VS1"], "VBPC")
     load_pair(mvs, mvc, "VS1")
 
-    cvc = Mos("nmos", 10, 10, 1, 2.0, 44.0, ["VSS", "VSS"], "VBC")
-    mvd = Mos("nmos", 2, 2, 2, 14.0, 44.0, ["VSS", "VM", "VSS"], "VM")
-    mvcd = Mos("nmos", 2, 1, 1, 16.38, 50.0, ["VM", "VBC"], "VBC")
-    for device in (cvc, mvd, mvcd):
-        device.gate_bar("top")
-    rect(METAL[1], mvd.net_x("VM") - 0.08, 45.9, mvd.net_x("VM") + 0.08, 50.1)
+    mvd = Mos("nmos", 2, 2, 2, 2.0, 30.5, ["VSS", "VM", "VSS"], "VM")
+    mvcd = Mos("nmos", 2, 1, 1, 4.38, 33.5, ["VM", "VBC"], "VBC")
+    cvc = Mos("nmos", 10, 10, 1, 1.5, 37.0, ["VSS", "VSS"], "VBC")
+    mvd.gate_bar("top")
+    mvcd.gate_bar("top")
+    cvc.gate_bar("bottom")
+    rect(METAL[1], mvd.net_x("VM") - 0.08, 32.4, mvd.net_x("VM") + 0.08, 33.6)
     diode = mvcd.net_x("VBC")
-    rect(METAL[1], diode - 0.08, 51.9, diode + 0.08, 52.44)
-    rect(METAL[1], mvcd.gate_x(0), 52.18, diode + 0.08, 52.44)
+    rect(METAL[1], diode - 0.08, 35.4, diode + 0.08, 35.94)
+    rect(METAL[1], mvcd.gate_x(0), 35.68, diode + 0.08, 35.94)
+    rect(METAL[1], mvcd.gate_x(0) - 0.43, 35.68, mvcd.gate_x(0) + 0.43, 36.82)
 
-    # VBC joins capacitor, diode and cascode, then drops to the Metal4 line
-    via(cvc.gate_x(0), 54.31, 1, 2, pad1=False)
-    hwire(2, cvc.gate_x(0), mvc.net_x("VBC"), 54.31)
-    via(diode, 52.31, 1, 2)
-    vwire(2, diode, 52.31, 54.31)
-    via(mvc.net_x("VBC"), 55.0, 1, 2)
-    vwire(2, mvc.net_x("VBC"), 54.31, 55.0)
-    riser(13.3, 54.31, 31.3, 2, 4)
-    hwire(4, 13.3, WIDTH - 39.82, 31.3)
-    label("VBC", 13.3, 40.0, 3)
+    # VBC over to the cascode's drain and down to the Metal4 line
+    via(11.0, 36.69, 1, 2, pad1=False)
+    hwire(2, 11.0, mvc.net_x("VBC"), 36.69)
+    vwire(2, mvc.net_x("VBC"), 36.69, 43.0)
+    via(mvc.net_x("VBC"), 43.0, 1, 2)
+    riser(13.3, 36.69, 31.4, 2, 4)
+    hwire(4, 13.3, WIDTH - 26.42, 31.4)
+    label("VBC", 13.3, 34.0, 3)
 
-    # substrate tie for the NMOS, strapped to the cap shield
-    tap("ptap1", 0.5, 34.0, 24.0, horizontal=False)
-    hwire(2, 1.0, mvd.strip_x(2), 45.0)
-    for x in (1.0, cvc.strip_x(0), cvc.strip_x(1), mvd.strip_x(0), mvd.strip_x(2)):
-        via(x, 45.0, 1, 2)
-    riser(1.0, 45.0, 28.0, 2, 2)
+    # substrate tie for the NMOS, joined to VSS at the capacitor's well tie
+    tap("ptap1", 0.2, 30.5, 16.5, horizontal=False)
+    strap(mvd, "VSS", 31.0, reach=[0.6])
+    strap(cvc, "VSS", 42.0, reach=[0.6])
+    for y in (31.0, 42.0):
+        via(0.6, y, 1, 2)
+    riser(0.6, 31.0, 14.0, 2, 2)
 
 
 def center():
@@ -611,74 +614,93 @@ def center():
         label(net, min(risers[net]), y, 2)
 
     # drain nodes in from the cells on Metal4
-    via(29.15, 30.0, 3, 4)
-    hwire(4, 29.15, drops["NA"], 30.0)
+    via(37.25, 30.0, 3, 4)
+    hwire(4, 37.25, drops["NA"], 30.0)
     via(drops["NA"], 30.0, 3, 4)
-    via(WIDTH - 29.15, 30.6, 3, 4)
-    hwire(4, drops["NB"], WIDTH - 29.15, 30.6)
+    via(WIDTH - 37.25, 30.6, 3, 4)
+    hwire(4, drops["NB"], WIDTH - 37.25, 30.6)
     via(drops["NB"], 30.6, 3, 4)
 
     # well tie up to the VDD row
     riser(51.8 + SHIFT, 19.5, 32.7)
 
     # dump cascode in the upper well
-    mdk = Mos("pmos", 25, 1, 1, drops["DUMP"] - 1.53, 33.7, ["DPS", "DUMP"], "VBPC")
+    mdk = Mos("pmos", 25 / 3, 1, 3, drops["DUMP"] - 1.53, 33.7, ["DPS", "DUMP", "DPS", "DUMP"], "VBPC")
     via(drops["DUMP"], 34.0, 1, 3)
+    strap(mdk, "DUMP", 34.6)
+    strap(mdk, "DPS", 41.0)
     mdk.gate_bar("top")
-    via(mdk.gate_x(0), mdk.top + 0.31, 1, 2, pad1=False)
-    vwire(2, mdk.gate_x(0), mdk.top + 0.31, 59.8)
-    riser(mdk.net_x("DPS"), 57.5, 69.5, 1, 2)
-    return mdk.net_x("DPS")
+    bar_via(mdk, mdk.gate_x(0))
+    vwire(2, mdk.gate_x(0), mdk.top + 0.31, 47.5)
+    riser(mdk.net_x("DPS"), 41.0, 66.0, 2, 2)
 
 
-def sources(dps):
-    """Common-centroid array of the 12.5 uA PMOS units: A B C D B A with a dummy at each end."""
-    strips = ["VDD", "VDD", "PSA", "VDD", "PSB", "VDD", "OPS", "VDD", "DPS", "VDD", "PSB", "VDD", "PSA", "VDD", "VDD"]
-    array = Mos("pmos", 25, 6, 14, (WIDTH - 89.62) / 2, 62.5, strips, "VBPF")
-    array.gate_bar("bottom", fingers=range(1, 13))
-    for index in (0, 13):
-        array.gate_bar("top", fingers=[index])
-        rect(METAL[1], array.strip_x(index) - 0.08, array.top - 0.1, array.strip_x(index + 1) + 0.08, 88.4)
-    for index, net in enumerate(strips):
-        if net == "VDD":
-            array.extend(index, 88.4)
-    tracks = {"VDD": 63.5, "PSA": 65.0, "PSB": 66.5, "OPS": 68.0, "DPS": 69.5}
-    risers = {"VDD": None, "PSA": 30.53, "PSB": WIDTH - 30.53, "OPS": WIDTH - 33.15, "DPS": dps}
-    for net, y in tracks.items():
-        array.strap(net, y, reach=risers[net])
-    array.strap("VDD", 86.0)
-    for net in ("OPS", "DPS"):
-        label(net, array.strip_x(strips.index(net)), tracks[net], 2)
-    label("VBPF", 40.0, 62.19, 1)
+def sources():
+    """Common-centroid array of the 12.5 uA PMOS units, rows A C B over B D A, a dummy at each end."""
+    units = {1: ("PSA", "OPS", "PSB"), 2: ("PSB", "DPS", "PSA")}
+    rows = {1: 50.5, 2: 62.8}
+    tracks = {1: {"PSA": 53.0, "OPS": 54.5, "PSB": 56.0}, 2: {"PSB": 64.5, "DPS": 66.0, "PSA": 67.5}}
+    start = (WIDTH - 112.36) / 2
+    for row, y in rows.items():
+        side = "bottom" if row == 1 else "top"
+        other = "top" if row == 1 else "bottom"
+        tie = 61.3 if row == 1 else 61.9
+        dummies = [Mos("pmos", 10, 6, 1, x, y, ["VDD", "VDD"], "VDD") for x in (start, start + 105.68)]
+        active = []
+        for k, net in enumerate(units[row]):
+            device = Mos("pmos", 10, 6, 5, start + 7.28 + 32.8 * k, y, ["VDD", net] * 3, "VBPF")
+            device.gate_bar(side)
+            active.append(device)
+            for index in (0, 2, 4):
+                device.extend(index, tie)
+        for left, right in zip(active, active[1:]):
+            base = left.top if side == "top" else left.y
+            sign = 1 if side == "top" else -1
+            rect(METAL[1], left.right - 0.5, base + sign * 0.18, right.x + 0.5, base + sign * 0.44)
+        for dummy in dummies:
+            dummy.gate_bar(other)
+            edge = dummy.top if other == "top" else dummy.y
+            for index in (0, 1):
+                dummy.extend(index, tie)
+            rect(METAL[1], dummy.strip_x(0) - 0.08, edge, dummy.strip_x(1) + 0.08, tie)
+        rect(PSD, start - 0.18, y - 0.3, start + 112.36 + 0.18, y + 10.3)
+        for net, track in tracks[row].items():
+            for device in active:
+                if net in device.strips:
+                    strap(device, net, track)
+            hwire(2, 18.0, 100.0, track)
+    label("VBPF", 40.0, 50.19, 1)
 
-    # bias line filter resistor above the array
+    # bias line filter resistor above the array, its filtered end down both rows' gate bars
     resistor = kit_cell("rhigh", w="0.5u", l="34u", b="0")
-    top.add(gdstk.Reference(resistor, (70.0, 90.6), rotation=1.5707963267948966))
-    riser(70.28, 90.85, 62.19, pad0=False, pad1=False)
-    via(35.72, 90.85, 1, 2, pad1=False)
-    label("VBP", 35.72, 90.85, 2)
+    top.add(gdstk.Reference(resistor, (75.0, 76.0), rotation=1.5707963267948966))
+    riser(75.28, 76.25, 50.19, pad0=False, pad1=False)
+    via(75.28, 73.11, 1, 3, pad1=False)
+    via(40.72, 76.25, 1, 2, pad1=False)
+    label("VBP", 40.72, 76.25, 2)
 
 
 def supplies():
     # substrate ties and well ties
     tap("ptap1", 0.5, 0.8, WIDTH - 1.0)
-    tap("ptap1", 26.5, 28.5, WIDTH - 53.0)
-    tap("ntap1", 20.2, 32.2, WIDTH - 40.4)
-    tap("ntap1", 8.0, 60.5, WIDTH - 16.0)
-    tap("ntap1", 8.0, 88.2, WIDTH - 16.0)
-    well(19.8, 31.96, WIDTH - 19.8, 60.2)
-    well(7.6, 59.9, WIDTH - 7.6, 89.45)
+    tap("ptap1", 23.0, 28.5, WIDTH - 46.0)
+    tap("ntap1", 15.5, 32.2, WIDTH - 35.3)
+    tap("ntap1", 2.0, 48.5, WIDTH - 4.0)
+    tap("ntap1", 2.0, 61.1, WIDTH - 4.0)
+    tap("ntap1", 2.0, 73.8, WIDTH - 4.0)
+    well(15.1, 31.96, WIDTH - 19.9, 48.3)
+    well(1.5, 48.2, WIDTH - 1.5, 75.1)
+    rect(PSD, 15.4, 33.4, WIDTH - 20.2, 47.0)
 
-    # VDD columns joining the three well tie rows and the array's VDD strap
-    for x in (20.5, WIDTH - 20.5):
-        for y in (32.7, 61.0, 88.7):
+    # VDD columns joining the four well tie rows
+    for x in (16.0, WIDTH - 20.7):
+        for y in (32.7, 49.0, 61.6, 74.3):
             via(x, y, 1, 3)
-        via(x, 63.5, 2, 3)
-        vwire(3, x, 32.7, 88.7, width=1.0)
-    label("VDD", 20.5, 75.0, 3)
+        vwire(3, x, 32.7, 74.3, width=1.0)
+    label("VDD", 16.0, 45.0, 3)
     label("VSS", 20.0, 1.3, 1)
-    label("VBPC", 50.0, 59.8, 2)
-    hwire(2, 25.9, WIDTH - 25.9, 59.8)
+    label("VBPC", 50.0, 47.5, 2)
+    hwire(2, 21.0, WIDTH - 26.0, 47.5)
 
 
 def draw():
@@ -686,8 +708,8 @@ def draw():
     memory = memory_cell("B", mirror=True)
     output_copy(memory)
     bias_line()
-    dps = center()
-    sources(dps)
+    center()
+    sources()
     supplies()
 
 

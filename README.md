@@ -65,11 +65,12 @@ Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNO
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/newsid.spice is the top level |
+| layout/ | the gdstk script that draws the first integrator over the kit's PCells (`make gds`, picture in doc/si_integrator_layout.png) |
 | rtl/ | the test logic in SystemVerilog |
 | benches/ | ngspice decks, one a row of the specification, plus block benches |
 | newsid/ | measurement code used by the benches, with tests in tests/ |
 | characterization/ | gm/ID and MOS-capacitor tables of sg13_lv_nmos and sg13_lv_pmos, and their generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the modulator, and the drawn integrator in si_integrator.toml), the locked limits and the pending list |
 | doc/ | design review and design notes |
 
 ## Pins
