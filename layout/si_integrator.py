@@ -298,9 +298,9 @@ def memory_cell(name, mirror):
                   place("nmos", 2, 2, 1, 45.65, 3.0, ["VSS", x], g)]
         bus_end = 48.33
 
-    # held-gate bus on Metal2 along the bottom edge. The capacitor rows are joined by their poly
-    # bars and tapped once at the inner end, and no metal is laid over the capacitor, since every
-    # fF on the held gate costs settling at ff_hot.
+    # held-gate bus on Metal2 along the bottom edge, under a VSS strip on Metal3. The capacitor
+    # rows are joined by their poly bars and tapped once at the inner end, and no metal is laid
+    # over the capacitor, since every fF on the held gate costs settling at ff_hot.
     capbot.gate_bar("bottom", contacted=False)
     captop.gate_bar("top", contacted=False)
     capbot.gate_tap("bottom", at(31.0))
@@ -318,6 +318,10 @@ def memory_cell(name, mirror):
                 device.extend(index, 2.55)
                 via(device.strip_x(index), 2.7, 1, 2)
     label(g, at(22.5), 10.0, 2)
+    left, right = span(22.1, bus_end + 0.35)
+    rect(METAL[3], left, 2.2, right, 3.65)
+    left, right = span(22.1, 22.9)
+    rect(METAL[3], left, 2.2, right, 26.0)
 
     # VSS band under the bus, capacitor strips and their well tie joined on Metal1
     left, right = span(0.5, bus_end + 0.35)
