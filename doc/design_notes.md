@@ -115,7 +115,7 @@ in every testmode run, where it acts. With these changes a modulator_dc run take
 testmode run about 20 min at one thread, with other runs sharing the machine, so both are still
 over the 5-minute aim; the first CI run took 68 min 49 s on 8 cores.
 
-## Open: whole runs that stop at IREF
+## Whole runs that stop at IREF (diagnosis overturned)
 
 In the first CI run, some whole-modulator runs stopped with "timestep too small" at the IREF
 pin: at ss_cold the run at -5 uA could not find its operating point at all, the run at 0 uA
@@ -125,7 +125,8 @@ loop (a diode-connected unit under a cascode whose gate line is itself made from
 driven by the bench's ideal current source through 100 Mohm and 1 pF. Setting initial node
 voltages on IREF and the four bias lines with .nodeset let the ss_cold run at -5 uA find its
 operating point and start; whether that and a change to the reference loop also cure the
-stops later in a run has not been run yet.
+stops later in a run has not been run yet. The IREF diagnosis was wrong: the next section gives
+the real place of these stops.
 
 ## Open: whole runs that stop at the comparator strobe
 
@@ -133,7 +134,8 @@ The stops are Newton failures at the comparator's strobe, where LAT rises and th
 pushed a little above VDD. ngspice names IREF only because it is the second node of the netlist,
 so the earlier diagnosis of a stop at the IREF pin was wrong. With the integrators of the corner
 issue (local cascode line, cascoded booster, output copy with its own booster), the stops came back
-more often. The CI run on those cells stopped in 8 whole runs of modulator_dc: tt at -5 uA (after
+more often. A local `signoff run -j 6 signoff/newsid.toml` on those cells (schematic, commit
+20d0002, build/signoff/newsid) stopped in 8 whole runs of modulator_dc: tt at -5 uA (after
 6.45 us), ss_cold at 0 uA (no operating point) and +5 uA (after 17.0 us), and the mismatch samples
 1, 2 and 3 at -5 uA and 2 and 4 at +5 uA (after 3.0 to 55.7 us).
 
@@ -141,7 +143,7 @@ One cure was tried and taken out again. It put estimated wire loads on the latch
 (5 fF on O1 and O2, 3 fF on D1, D2 and TAIL, 2 fF on S1 and S2), held the output latch at Y low
 while CLEAR is high (a kit three-input NOR in place of one of its two-input NORs), sharpened the
 bench clock edges to 0.1 ns and set xtrtol to 3 in the testmode bench. Single runs at one corner
-then gave: modulator_dc at tt and +5 uA stopped after 24.06 us, the testmode run at tt (+10 uA,
+(`signoff sim`, schematic) then gave: modulator_dc at tt and +5 uA stopped after 24.06 us, the testmode run at tt (+10 uA,
 level 1) stopped after 48.67 us, ss_cold at -5 uA still found no operating point, while ss_cold at
 0 uA completed (mean 0) and the testmode run at ff_hot completed (96 ones, DONE after 150.5
 cycles). The change therefore did not cure the stops and was not kept. The stops stay open, with
