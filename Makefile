@@ -43,12 +43,9 @@ test: rtl gds
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The modulator at typical: DC means, supply current and test counts
+# The modulator at typical, every run at once: DC means, supply current and test counts
 typical: rtl
-	$(SIGNOFF) sim signoff/newsid.toml modulator_dc --corner tt --at iin=-5e-6,0,5e-6
-	$(SIGNOFF) sim signoff/newsid.toml supply --corner tt
-	$(SIGNOFF) sim signoff/newsid.toml testmode --corner tt --at level=1 --at iin=1e-5
-	$(SIGNOFF) sim signoff/newsid.toml testmode --corner tt --at level=-1 --at iin=-1e-5
+	$(SIGNOFF) sim signoff/newsid.toml modulator_dc supply testmode --corner tt --samples 0 -j $(CORES) --out build/typical
 
 gmid:
 	$(PYTHON) characterization/gmid.py

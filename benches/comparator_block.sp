@@ -54,7 +54,7 @@ VLATB latb_src 0 PULSE({vdd} 0 {period+3.5n} 0.5n 0.5n {0.5*period-4n} {period})
 XBL lat lat_src vdd 0 sg13g2_buf_1 $ kit driver
 XBLB latb latb_src vdd 0 sg13g2_buf_1 $ kit driver
 
-XDUT vddc 0 in lat latb y yb vbn vbnc vbp vbpc comparator
+XDUT vddc 0 in lat latb 0 y yb vbn vbnc vbp vbpc comparator
 
 * Feedback DAC steering drivers
 XLY1 ly1 y vdd 0 sg13g2_inv_1 $ DAC load

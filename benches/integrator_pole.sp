@@ -59,7 +59,7 @@ XINT1 vdd 0 sum1 out1 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vbp vbpc si_integr
 VOUT1 out1 sum2 0
 XINT2 vdd 0 sum2 out2 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vbp vbpc si_integrator
 VOUT2 out2 cmpin 0
-XCMP vdd 0 cmpin lat latb cmp_y cmp_yb vbn vbnc vbp vbpc comparator
+XCMP vdd 0 cmpin lat latb clear cmp_y cmp_yb vbn vbnc vbp vbpc comparator
 
 
 

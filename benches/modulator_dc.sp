@@ -9,7 +9,10 @@ VDD vdd 0 {vdd}
 IREF vdd iref 10u
 RREF iref 0 100meg
 CREF iref 0 1p
-IIN 0 iin {iin}
+* IIN rises from zero over the first microsecond, inside the reset. With the full current from
+* t = 0 the operating point at -5 uA fails at ss_cold (and at tt with reltol 1e-4): Newton drives
+* the pin through its 100 Mohm far negative and a model returns NaN.
+IIN 0 iin pwl(0 0 1u {iin})
 RIN iin 0 100meg
 CIN iin 0 1p
 VIIN iin_value 0 {iin}

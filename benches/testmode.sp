@@ -36,6 +36,9 @@ XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
 .option method=gear
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 for any XSPICE device, which doubles the time points; 3 keeps the
+* count and DONE timing and lets Icarus keep up at every corner.
+set xtrtol=3
 save v(test) v(done) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(iin) v(bs)
 tran 10n 69.5312u
 meas tran test_rise when v(test)=0.6 rise=1

@@ -1,6 +1,6 @@
 * Regenerative-latch current comparator
 
-.subckt comparator VDD VSS IN LAT LATB Y YB VBN VBNC VBP VBPC
+.subckt comparator VDD VSS IN LAT LATB CLEAR Y YB VBN VBNC VBP VBPC
 
 * Input diode
 * IN sits on a diode fed with 11.6 uA, so it stays low-impedance and between 0.35 and 0.8 V for
@@ -28,6 +28,17 @@ XR2 O2 LAT VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XR3 D1 LAT VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 XR4 D2 LAT VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 
+* latch wire loads
+* Without them the latch regenerates inside one simulator step of 0.3 ns, and Newton fails on
+* some strobes ("timestep too small"). A drawn latch carries at least this much wiring.
+CWO1 O1 VSS 5f
+CWO2 O2 VSS 5f
+CWD1 D1 VSS 3f
+CWD2 D2 VSS 3f
+CWT TAIL VSS 3f
+CWS1 S1 VSS 2f
+CWS2 S2 VSS 2f
+
 * Output buffers
 * The hold latch loads O1 and O2 unequally, depending on its state, and that alone gave a
 * decision memory of more than 0.2 uA. Inverters isolate it. Their threshold (0.44 to 0.52 V)
@@ -38,7 +49,7 @@ XB2N S1 O1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB2P S1 O1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, lowers the threshold
 
 * Hold latch
-XH1 Y S1 YB VDD VSS sg13g2_nor2_1 $ smallest cell, Y is cleared when IN is above REF
+XH1 Y S1 YB CLEAR VDD VSS sg13g2_nor3_1 $ smallest cell, Y is cleared when IN is above REF and held low during CLEAR
 XH2 YB S2 Y VDD VSS sg13g2_nor2_1 $ smallest cell, YB is cleared when IN is below REF
 
 .ends comparator

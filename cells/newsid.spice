@@ -29,7 +29,7 @@ XTEST VDD VSS INP UP UPB DOWN DOWNB TEN TENB VBN VBNC VBP VBPC test_dac
 * loop
 XINT1 VDD VSS SUM1 SUM2 PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VBP VBPC si_integrator
 XINT2 VDD VSS SUM2 CMPIN PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VBP VBPC si_integrator
-XCMP VDD VSS CMPIN LAT LATB Y YB VBN VBNC VBP VBPC comparator
+XCMP VDD VSS CMPIN LAT LATB CLEAR Y YB VBN VBNC VBP VBPC comparator
 XDAC VDD VSS SUM1 SUM2 Y YB VBN VBNC VBP VBPC feedback_dac
 XBS BS Y VDD VSS sg13g2_buf_2 $ pin driver for the bitstream
 
@@ -51,6 +51,7 @@ CWSUM1 SUM1 VSS 20f
 CWSUM2 SUM2 VSS 20f
 CWINP INP VSS 20f
 CWY Y VSS 20f
+CWLAT LAT VSS 20f $ LAT crosses from the clock generator to the comparator, as Y comes back
 CWYB YB VSS 20f
 
 .ends newsid_core
