@@ -59,7 +59,8 @@ mismatch:
 	$(PYTHON) characterization/mismatch.py build/mismatch/spec | tee build/mismatch/table.md
 
 # Each block's shortest bench at the crossings of the specification's ranges
-CROSSING_BENCHES = bias_block input_block dac_block clock_block comparator_block compliance sink_stability
+CROSSING_BENCHES = bias_block input_block dac_block clock_block comparator_block compliance sink_stability \
+  memcell_settling integrator_settling memcell_conductance booster_stability hold_droop
 
 crossings:
 	$(SIGNOFF) sim characterization/crossings.toml $(CROSSING_BENCHES) -j $(CORES) --out build/crossings

@@ -11,8 +11,9 @@ CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_hot_low", "sf_low", "fs_low", "tt
 DECISIONS = ["m5", "m1", "m0p2", "p0p2", "p1", "p5", "m0p2_after_p5", "p0p2_after_m5", "p8", "m8"]
 
 
+# The comparator clears Y when IN is above REF, so Y is high for a negative input current.
 def correct_decisions(f):
-    return sum(int(f[f"decision_{name}"]) == int(name.startswith("p")) for name in DECISIONS)
+    return sum(int(f[f"decision_{name}"]) == int(name.startswith("m")) for name in DECISIONS)
 
 
 FIGURES = {
@@ -53,6 +54,24 @@ FIGURES = {
     ],
     "sink_stability": [
         ("sink booster phase margin (deg)", lambda f: f["sink_phase_margin_deg"]),
+    ],
+    "memcell_conductance": [
+        ("M1 Vds - Vdsat at 38.6 uA (V)", lambda f: f["m1_sat_margin_v"]),
+        ("held cell g/gm, worst (%)", lambda f: f["conductance_ratio_pct"]),
+        ("output copy conductance, worst (nS)", lambda f: f["copy_conductance_ns"]),
+    ],
+    "memcell_settling": [
+        ("memory-cell settling error (%)", lambda f: f["settling_error_pct"]),
+    ],
+    "integrator_settling": [
+        ("integrator cell A settling error (%)", lambda f: f["settling_error_pct"]),
+    ],
+    "booster_stability": [
+        ("memory booster phase margin (deg)", lambda f: f["phase_margin_deg"]),
+    ],
+    "hold_droop": [
+        ("hold droop, state-dependent part (%)", lambda f: f["droop_pct"]),
+        ("injection, state-dependent part (%)", lambda f: f["injection_gain_pct"]),
     ],
 }
 
