@@ -98,7 +98,10 @@ while k < 5
     if run = 2
       alterparam pulse2 = $&amplitude
     end
+    * Issue optran again after every reset, which puts back ngspice's own gmin and source
+    * stepping. They fail here every time and cost about 16 s before the pseudo-transient starts.
     reset
+    optran 0 0 0 20n 30u 0
     tran 20n 4.296875u
 
     * each integrator's output at the end of PH1 of cycles 3 to 10
