@@ -157,3 +157,71 @@ also still carries its wire-load estimates (CWS, CWA, CWB, CWO and each cell's C
 refuses as ideal elements. LVS of the drawn integrator therefore does not compare, and the planted
 missing via, which LVS caught on the earlier cell, is not caught now. Both stay open until the
 layout is redrawn on the present cell and the estimates are removed.
+
+## Pole bench: operating point after each reset
+
+The pole bench changes its stored state and pulses with alterparam, which takes effect only after
+`reset`, and `reset` puts ngspice's own operating-point sequence back in place. Every run therefore
+went through dynamic gmin, true gmin and source stepping, which all fail on this circuit, before
+the pseudo-transient found the point. The deck now issues `optran 0 0 0 20n 30u 0` again after
+each reset. At tt (schematic, `signoff sim` into build/pole_tt_before and build/pole_tt) the bench
+took 747 s of CPU before and 654 s after.
+
+The figures moved a little, because the operating point is not unique on nodes that are isolated
+at t = 0. Cell A's gate (GA) came out at 0.22 V after the failed stepping and at 0.004 V after the
+pseudo-transient alone, and the comparator's hold latch came up the other way. CLEAR does not wipe
+this out completely, so it shows in the fit:
+
+| Integrator, state | Before (%) | After (%) |
+|---|---|---|
+| 1, -13.6 uA | 0.2514 | 0.2513 |
+| 1, -6.8 uA | 0.2679 | 0.2674 |
+| 1, 0 | 0.2205 | 0.2203 |
+| 1, +6.8 uA | 0.2298 | 0.2294 |
+| 1, +13.6 uA | 0.2146 | 0.2145 |
+| 2, -13.6 uA | 0.2005 | 0.2017 |
+| 2, -6.8 uA | 0.2172 | 0.2159 |
+| 2, 0 | 0.2287 | 0.2289 |
+| 2, +6.8 uA | 0.2386 | 0.2388 |
+| 2, +13.6 uA | 0.2317 | 0.2324 |
+| worst | 0.2679 | 0.2674 |
+
+The differences, up to 0.0013 percentage points, are the bench's sensitivity to its starting
+point, so figures closer than that should not be told apart.
+
+Most of the remaining time is the transient itself. One run at tt takes about 6.5 s for the
+pseudo-transient and 35 s for the 4.3 us transient (4281 accepted and 1889 rejected time points,
+with device loading 92% of it). Of the accepted steps 86% are shorter than 1 ns and sit at the
+clock edges and the comparator strobe, and only 81 are at the 20 ns limit, so the print step,
+saved vectors and settle time are not where the cost is. All runs of one sign of state start from
+the same operating point, but ngspice cannot carry it from one run to the next across `reset`, and
+.ic with uic would leave the models' internal nodes at zero. The 4-minute aim is therefore not
+reached without changing the step control or the circuit.
+
+## Crossings: comparator decisions
+
+The crossing table counted 0 of 10 comparator decisions right at every crossing. The comparator
+clears Y when IN is above REF, which is the case for a positive input current, so Y is high for a
+negative input. The table expected the opposite. Every crossing gave the same ten decisions as tt,
+and a look at the tt waveforms confirms it (IN at 0.620 V for -0.2 uA gives Y high, 0.627 V for
++0.2 uA gives Y low, 1.0 to 1.6 ns after LAT). The table now expects Y high for negative inputs and
+reads 10 of 10 at every crossing.
+
+## Memory cell at the crossings
+
+The memory-cell benches now run at the crossings too (schematic, build/crossings2):
+
+| Crossing | M1 Vds - Vdsat at 38.6 uA (V) | g/gm (%) | Settling, memcell_settling (%) | Settling, integrator_settling (%) | Booster margin (deg) | Droop (%) |
+|---|---|---|---|---|---|---|
+| ss_hot_low | -0.071 | 0.033 | 0.0067 | 0.036 | 81.6 | 0.0012 |
+| ff_cold_high | +0.011 | 0.0078 | 0.0004 | 0.0070 | 81.3 | 0.0084 |
+| ff_hot_low | -0.173 | 0.024 | 0.015 | 0.071 | 81.1 | 0.013 |
+| sf_low | +0.004 | 0.015 | 0.0008 | 0.0021 | 81.5 | 0.0034 |
+| fs_low | -0.037 | 0.013 | 0.0009 | 0.0099 | 81.5 | 0.0043 |
+| tt_rc_wcs | -0.017 | 0.011 | 0.0007 | 0.0092 | 81.5 | 0.0032 |
+| tt_rc_bcs | -0.017 | 0.011 | 0.0008 | 0.0095 | 81.5 | 0.0032 |
+
+The memory device is below saturation at 38.6 uA at five of the seven crossings, and deepest at
+ff_hot_low, where the booster's Vgs and so the memory drain are lowest. The booster loop keeps
+the cell's conductance small regardless, and ff_hot_low is also where settling is worst (0.071%
+in the integrator against the 0.1% row).
