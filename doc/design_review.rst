@@ -62,7 +62,8 @@ signoff/pending.
      - Misses settling_error
      - 1.7 pF of gate capacitance; the bench steps cell A of a real integrator from 38.6 to
        11.4 uA and compares with a four times longer phase.
-     - memcell_settling; the crossing run is pending
+     - memcell_settling and integrator_settling, also at the crossings (0.071% at most, at ff,
+       85 C and 1.14 V)
    * - 8
      - MOS capacitance taken as Cox W L.
      - Thin sndr margin

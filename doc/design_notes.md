@@ -204,7 +204,7 @@ The crossing table counted 0 of 10 comparator decisions right at every crossing.
 clears Y when IN is above REF, which is the case for a positive input current, so Y is high for a
 negative input. The table expected the opposite. Every crossing gave the same ten decisions as tt,
 and a look at the tt waveforms confirms it (IN at 0.620 V for -0.2 uA gives Y high, 0.627 V for
-+0.2 uA gives Y low, 1.0 to 1.6 ns after LAT). The table now expects Y high for negative inputs and
++0.2 uA gives Y low, 1.3 ns after LAT). The table now expects Y high for negative inputs and
 reads 10 of 10 at every crossing.
 
 ## Memory cell at the crossings
