@@ -99,7 +99,7 @@ while k < 5
       alterparam pulse2 = $&amplitude
     end
     * Issue optran again after every reset, which puts back ngspice's own gmin and source
-    * stepping. They fail here every time and cost about 16 s before the pseudo-transient starts.
+    * stepping. They fail here every time and cost about 6 s a run before the pseudo-transient.
     reset
     optran 0 0 0 20n 30u 0
     tran 20n 4.296875u
