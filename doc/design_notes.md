@@ -187,7 +187,14 @@ this out completely, so it shows in the fit:
 | worst | 0.2679 | 0.2674 |
 
 The differences, up to 0.0013 percentage points, are the bench's sensitivity to its starting
-point, so figures closer than that should not be told apart.
+point, so figures closer than that should not be told apart. At ss_cold the runs before and after
+differ by 0.0014 points at most (worst 0.5694% before, 0.5681% after). At ff_hot the negative
+states moved more, integrator 1 at -13.6 uA from 0.2807% to 0.2666% and at -6.8 uA from 0.2637%
+to 0.2510%. There the ratio of successive reads drifts by about 2e-4 over the eight reads, so the
+response is not purely geometric, and its slow part depends on where the operating point leaves
+the isolated nodes. The ff_hot run still gives no figure, as before, because integrator 2's
+response at +13.6 uA fails the geometric fit. Under a shared machine the CPU time went from 887 to
+701 s at ss_cold and from 743 to 684 s at ff_hot, but the runs before had more load beside them.
 
 Most of the remaining time is the transient itself. One run at tt takes about 6.5 s for the
 pseudo-transient and 35 s for the 4.3 us transient (4281 accepted and 1889 rejected time points,
