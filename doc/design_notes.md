@@ -199,8 +199,9 @@ response at +13.6 uA fails the geometric fit. Under a shared machine the CPU tim
 Most of the remaining time is the transient itself. One run at tt takes about 6.5 s for the
 pseudo-transient and 35 s for the 4.3 us transient (4281 accepted and 1889 rejected time points,
 with device loading 92% of it). Of the accepted steps 86% are shorter than 1 ns and sit at the
-clock edges and the comparator strobe, and only 81 are at the 20 ns limit, so the print step,
-saved vectors and settle time are not where the cost is. All runs of one sign of state start from
+clock edges and the comparator strobe, and only 81 are at the 20 ns limit, so the print step and
+the four saved vectors are not where the cost is. The 2.5 cycles before the pulse are the clear
+and the preload, which the measurement needs. All runs of one sign of state start from
 the same operating point, but ngspice cannot carry it from one run to the next across `reset`, and
 .ic with uic would leave the models' internal nodes at zero. The 4-minute aim is therefore not
 reached without changing the step control or the circuit.
