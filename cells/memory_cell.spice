@@ -31,9 +31,4 @@ XDP G SW G VDD sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 * 25 times lower for each pF than in an inverted NMOS, so held gates droop far less when hot
 XC1 VSS G VSS VSS sg13_lv_pmos w=50u l=10u ng=5 as=10e-12 ad=8e-12 ps=64u pd=52u $ five 10/10 um fingers, 1.6 pF at 0.45 V, 1.7 pF on G with M1
 
-* wire-load estimate
-* A drawn cell must keep its drain-to-held-gate coupling near 0.1 fF. The schematic carries 0.3 fF
-* until extraction gives the real figure.
-CWDG ND G 0.3f
-
 .ends memory_cell

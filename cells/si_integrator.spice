@@ -66,10 +66,4 @@ XMD DUMP DUMP VSS VSS sg13_lv_nmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=
 XMDS DPS VBPF VDD VDD sg13_lv_pmos w=50u l=6u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u $ 12.5 uA
 XMDK DUMP VBPCL DPS VDD sg13_lv_pmos w=25u l=1u ng=3 as=5e-12 ad=5e-12 ps=30u pd=30u $ cascode at the unit density
 
-* wire load estimates
-CWS SUM VSS 30f
-CWA NA VSS 15f
-CWB NB VSS 15f
-CWO OUT VSS 30f
-
 .ends si_integrator
