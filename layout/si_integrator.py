@@ -511,6 +511,7 @@ def bias_line():
     mvs = Mos("pmos", 8, 6, 1, 15.5, 33.7, ["VDD", "VS1"], "VBPF")
     mvc = Mos("pmos", 4, 1, 1, 20.5, 42.6, ["VBC", "VS1"], "VBPC")
     load_pair(mvs, mvc, "VS1")
+    label("VBPC", mvc.gate_x(0), 47.3, 2)
 
     mvd = Mos("nmos", 2, 2, 2, 2.0, 30.5, ["VSS", "VM", "VSS"], "VM")
     mvcd = Mos("nmos", 2, 1, 1, 4.38, 33.5, ["VM", "VBC"], "VBC")
@@ -540,6 +541,37 @@ def bias_line():
     for y in (31.0, 42.0):
         via(0.6, y, 1, 2)
     riser(0.6, 31.0, 14.0, 2, 2)
+    return mvd
+
+
+def cascode_line(mvd):
+    """Local cascode line: NMOS source off VM below the VBC diodes, PMOS diode and capacitor on top."""
+    mls = Mos("nmos", 2, 2, 6, 2.6, 26.9, ["VSS", "VBPCL"] * 3 + ["VSS"], "VM")
+    mls.gate_bar("top")
+    mvd.extend(1, mls.top + 0.31)
+    strap(mls, "VSS", 27.4, reach=[0.6])
+    via(0.6, 27.4, 2, 3)
+
+    # VBPCL up the left edge of the booster line, across the cascode gate line, to the top row
+    column = 22.3
+    strap(mls, "VBPCL", 28.4, reach=[column])
+    via(column, 28.4, 2, 3)
+    via(column, 47.5, 2, 3)
+    bar = 80.0 - 0.31
+    via(column, bar, 1, 3, pad1=False)
+    vwire(3, column, 28.4, bar)
+
+    # top row: diode and the line's capacitor, gate bars joined on Metal1 below them
+    mld = Mos("pmos", 5, 7, 1, 19.0, 80.0, ["VDD", "VBPCL"], "VBPCL")
+    cld = Mos("pmos", 20, 20, 4, 30.0, 80.0, ["VDD"] * 5, "VBPCL")
+    mld.gate_bar("bottom")
+    cld.gate_bar("bottom")
+    rect(METAL[1], mld.gate_x(0), bar - 0.13, cld.gate_x(0), bar + 0.13)
+    mld.extend(1, bar)
+    mld.extend(0, 101.2)
+    for index in range(5):
+        cld.extend(index, 101.2)
+    label("VBPCL", column, 60.0, 3)
 
 
 def center():
@@ -692,26 +724,31 @@ def supplies():
     tap("ntap1", 2.0, 48.5, WIDTH - 4.0)
     tap("ntap1", 2.0, 61.1, WIDTH - 4.0)
     tap("ntap1", 2.0, 73.8, WIDTH - 4.0)
+    tap("ntap1", 2.0, 77.9, WIDTH - 4.0)
+    tap("ntap1", 2.0, 101.0, WIDTH - 4.0)
     well(15.1, 31.96, WIDTH - 19.9, 48.3)
     well(1.5, 48.2, WIDTH - 1.5, 75.1)
+    well(1.5, 77.6, WIDTH - 1.5, 102.3)
     rect(PSD, 15.4, 33.4, WIDTH - 20.2, 47.0)
 
-    # VDD columns joining the four well tie rows
+    # VDD columns joining the six well tie rows
     for x in (16.0, WIDTH - 20.7):
-        for y in (32.7, 49.0, 61.6, 74.3):
+        for y in (32.7, 49.0, 61.6, 74.3, 78.4, 101.5):
             via(x, y, 1, 3)
-        vwire(3, x, 32.7, 74.3, width=1.0)
+        vwire(3, x, 32.7, 101.5, width=1.0)
     label("VDD", 16.0, 45.0, 3)
     label("VSS", 20.0, 1.3, 1)
-    label("VBPC", 50.0, 47.5, 2)
-    hwire(2, 21.0, WIDTH - 26.0, 47.5)
+
+    # local cascode line, clear of the booster line cascode's gate at its left end
+    label("VBPCL", 50.0, 47.5, 2)
+    hwire(2, 22.3, WIDTH - 26.0, 47.5)
 
 
 def draw():
     memory_cell("A", mirror=False)
     memory = memory_cell("B", mirror=True)
     output_copy(memory)
-    bias_line()
+    cascode_line(bias_line())
     center()
     sources()
     supplies()
