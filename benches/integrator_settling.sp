@@ -44,8 +44,10 @@ XPH2EB ph2eb ph2e_src vdd 0 sg13g2_inv_2
 * step is applied only while cell A samples, since the dump cannot take it.
 ISTEP 0 sum1 pwl(0 8.6u {3*period} 8.6u {3*period+1n} -32.2u
 + {3.5*period+stretch+1n} -32.2u {3.5*period+stretch+2n} -5u)
+* The step source has a pin-sized 20 fF, as SUM1 carries in the modulator. With 1 pF on the node
+* the bench measured mostly its own source.
 RSTEP sum1 0 100meg
-CSTEP sum1 0 1p
+CSTEP sum1 0 20f
 IIN 0 iin 0
 RIN iin 0 100meg
 CIN iin 0 1p
@@ -63,13 +65,26 @@ XLOADS sum2s vbp vdd vdd sg13_lv_pmos w=100u l=6u ng=10 as=20e-12 ad=20e-12 ps=1
 XLOADC sum2 vbpc sum2s vdd sg13_lv_pmos w=50u l=1u ng=5 as=10e-12 ad=10e-12 ps=56u pd=56u
 XLOAD sum2 sum2 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=1.0e-12 ad=0.76e-12 ps=6.7u pd=4.4u
 
+* known answer: an ideal RC of 25 ns sampled in cell A's slot and passed on in cell B's, in volts
+* for microamps at OUT, read by the same measurements. It must read 100*exp(-188.3n/25n),
+* 0.054%, since PH1E of cycle 3 is on for 188.3 ns between its half-supply crossings.
+VKNOWN known_src 0 pwl(0 19.3 {3*period} 19.3 {3*period+1n} 5.7)
+SKNOWNA known_src known_r ph1e 0 ideal_switch
+RKNOWN known_r known_a 25k
+CKNOWNA known_a 0 1p
+EKNOWN known_buf 0 known_a 0 1
+SKNOWNB known_buf known_b ph2e 0 ideal_switch
+CKNOWNB known_b 0 1p
+.model ideal_switch sw vt={vdd/2} vh=0 ron=1 roff=1e15
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vout) v(sum1) v(ph1) v(ph2) v(ph1e) v(ph2e)
+save i(vout) v(sum1) v(ph1) v(ph2) v(ph1e) v(ph2e) v(known_b)
 * cell A's sample of cycle 3 reaches cell B in PH2 and shows at OUT late in PH1 of cycle 4
 tran 2n 1.80u
 meas tran out_short find i(vout) at=1.74781u
+meas tran known_short find v(known_b) at=1.74781u
 let cell_current_short_ua = (25u + 2*out_short)*1e6
 echo "cell_current_short_ua = $&cell_current_short_ua"
 set short_plot = $curplot
@@ -77,7 +92,10 @@ alterparam stretch = 585.9375n
 reset
 tran 2n 2.39u
 meas tran out_long find i(vout) at=2.33375u
+meas tran known_long find v(known_b) at=2.33375u
 let settling_error_pct = 100*abs({$short_plot}.out_short - out_long)*2/27.2u
 echo "settling_error_pct = $&settling_error_pct"
+let known_answer_pct = 100*abs({$short_plot}.known_short - known_long)*2/27.2
+echo "known_answer_pct = $&known_answer_pct"
 .endc
 .end
