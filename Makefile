@@ -44,7 +44,7 @@ test: rtl gds
 	@cat signoff/pending
 
 # The modulator at typical: DC means, supply current and test counts
-typical: rtl
+typical: rtl gds
 	$(SIGNOFF) sim signoff/newsid.toml modulator_dc --corner tt --at iin=-5e-6,0,5e-6
 	$(SIGNOFF) sim signoff/newsid.toml supply --corner tt
 	$(SIGNOFF) sim signoff/newsid.toml testmode --corner tt --at level=1 --at iin=1e-5
