@@ -44,7 +44,7 @@ test: rtl gds
 	@cat signoff/pending
 
 # The modulator at typical, every run at once: DC means, supply current and test counts
-typical: rtl
+typical: rtl gds
 	$(SIGNOFF) sim signoff/newsid.toml modulator_dc supply testmode --corner tt --samples 0 -j $(CORES) --out build/typical
 
 gmid:
