@@ -153,10 +153,41 @@ the rows that they leave unmeasured in signoff/pending.
 
 The drawn integrator (layout/si_integrator.py) matched the cell as it stood before the local
 cascode line (XMLD, XMLS and XCLD) was added and the cascode gates moved onto it. The schematic
-also still carries its wire-load estimates (CWS, CWA, CWB, CWO and each cell's CWDG), which LVS
-refuses as ideal elements. LVS of the drawn integrator therefore does not compare, and the planted
-missing via, which LVS caught on the earlier cell, is not caught now. Both stay open until the
-layout is redrawn on the present cell and the estimates are removed.
+also still carried its wire-load estimates (CWS, CWA, CWB, CWO and each cell's CWDG), which LVS
+refuses as ideal elements, so LVS did not compare and the planted missing via was not caught.
+
+Fix: the layout is redrawn on the present cell and the estimates are gone from the schematics.
+XMLS is six 2/2 um fingers under the VBC diodes, with its gate bar tied straight to the VM strip
+of XMVD. XMLD and XCLD (four 20/20 um fingers, about 1600 um^2 of gate) needed a well row of
+their own above the bias line filter, which took the cell from 8,765 to 11,720 um^2. VBPCL
+reaches that row on a Metal3 column beside the booster line, and XMVC keeps its gate on the
+bank's VBPC with a short stub at the left end of the old cascode gate line. No device was resized.
+DRC is clean in both kit decks, LVS matches 65 devices and 14 ports, and the planted missing via
+is caught by LVS again. newsid.toml now has the cell's layout key, so every bench that places
+si_integrator simulates its extraction. The memory cell and output copy benches (hold_droop,
+booster_stability, memcell_conductance) place those subcircuits directly and still simulate the
+schematic, now without CWDG.
+
+In a local run of the analog configuration (`signoff run signoff/si_integrator.toml`) the
+extraction holds 136 devices, one per finger, and 835 fF of wiring.
+
+| Coupling | Extracted |
+|---|---|
+| C(NA-GA), cell A drain node to held gate | 0.078 fF |
+| C(NB-GB), cell B drain node to held gate | 0.064 fF |
+| C(OUT-GB) | 0.0016 fF |
+| C(GA-VSS) | 68.5 fF |
+| C(GB-VSS) | 69.6 fF |
+
+Two things in Magic's netlist make it pessimistic on the held gates. The kit's extraction rules
+give every poly type, the transistor gates included, 87.4 aF/um^2 to the substrate, so each gate
+area is counted once by the model and once more as wiring. The 500 um^2 gate capacitor alone
+gets about 44 fF of the 68.5 fF on GA.
+The same rule puts about 140 fF of XCLD's gate on VBPCL, which does no harm there. The shorted
+PMOS dummies on the held gates (XDP) also come out with 3.7 and 4.2 um^2 of source junction
+against 0.34 um^2 drawn, which adds junction capacitance and leakage to the held gate. The first
+finger of cell B's gate capacitor gets 247 um^2 and 1.02 mm of source junction, which is all the
+p+ on VSS, ptap rows included. It sits between VSS and VSS, so it loads nothing.
 
 ## Pole bench: operating point after each reset
 
@@ -233,42 +264,6 @@ The memory device is below saturation at 38.6 uA at five of the seven crossings,
 ff_hot_low, where the booster's Vgs and so the memory drain are lowest. The booster loop keeps
 the cell's conductance small regardless, and ff_hot_low is also where settling is worst (0.071%
 in the integrator against the 0.1% row).
-
-also still carried its wire-load estimates (CWS, CWA, CWB, CWO and each cell's CWDG), which LVS
-refuses as ideal elements, so LVS did not compare and the planted missing via was not caught.
-
-Fix: the layout is redrawn on the present cell and the estimates are gone from the schematics.
-XMLS is six 2/2 um fingers under the VBC diodes, with its gate bar tied straight to the VM strip
-of XMVD. XMLD and XCLD (four 20/20 um fingers, about 1600 um^2 of gate) needed a well row of
-their own above the bias line filter, which took the cell from 8,765 to 11,720 um^2. VBPCL
-reaches that row on a Metal3 column beside the booster line, and XMVC keeps its gate on the
-bank's VBPC with a short stub at the left end of the old cascode gate line. No device was resized.
-DRC is clean in both kit decks, LVS matches 65 devices and 14 ports, and the planted missing via
-is caught by LVS again. newsid.toml now has the cell's layout key, so every bench that places
-si_integrator simulates its extraction. The memory cell and output copy benches (hold_droop,
-booster_stability, memcell_conductance) place those subcircuits directly and still simulate the
-schematic, now without CWDG.
-
-In a local run of the analog configuration (`signoff run signoff/si_integrator.toml`) the
-extraction holds 136 devices, one per finger, and 835 fF of wiring.
-
-| Coupling | Extracted |
-|---|---|
-| C(NA-GA), cell A drain node to held gate | 0.078 fF |
-| C(NB-GB), cell B drain node to held gate | 0.064 fF |
-| C(OUT-GB) | 0.0016 fF |
-| C(GA-VSS) | 68.5 fF |
-| C(GB-VSS) | 69.6 fF |
-
-Two things in Magic's netlist make it pessimistic on the held gates. The kit's extraction rules
-give every poly type, the transistor gates included, 87.4 aF/um^2 to the substrate, so each gate
-area is counted once by the model and once more as wiring. The 500 um^2 gate capacitor alone
-gets about 44 fF of the 68.5 fF on GA.
-The same rule puts about 140 fF of XCLD's gate on VBPCL, which does no harm there. The shorted
-PMOS dummies on the held gates (XDP) also come out with 3.7 and 4.2 um^2 of source junction
-against 0.34 um^2 drawn, which adds junction capacitance and leakage to the held gate. The first
-finger of cell B's gate capacitor gets 247 um^2 and 1.02 mm of source junction, which is all the
-p+ on VSS, ptap rows included. It sits between VSS and VSS, so it loads nothing.
 
 ## Settling bench: it measured its own source
 
