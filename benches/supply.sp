@@ -27,6 +27,9 @@ VDUT vdd vdd_dut 0
 .option method=gear
 .control
 set num_threads=1
+* Newton, gmin and source stepping find no operating point at ss_cold with the extracted
+* integrators; a pseudo-transient of 30 us, as in the pole bench, finds it.
+optran 0 0 0 20n 30u 0
 save i(vdut)
 tran 10n 15.625u
 meas tran idut avg i(vdut) from=3.125u to=15.625u

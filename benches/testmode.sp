@@ -36,6 +36,9 @@ XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
 .option method=gear
 .control
 set num_threads=1
+* Newton, gmin and source stepping find no operating point at ss_cold with the extracted
+* integrators; a pseudo-transient of 30 us, as in the pole bench, finds it.
+optran 0 0 0 20n 30u 0
 * ngspice cuts trtol to 1 for any XSPICE device, which doubles the time points; 3 keeps the
 * count and DONE timing and lets Icarus keep up at every corner.
 set xtrtol=3
