@@ -28,9 +28,10 @@ RRST rst_src rst_n 1k
 * out the d_cosim instance, whose event handling doubles the simulator's time steps.
 XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
 
-* trtol 3, as the testmode runs use: at the default 7 the step over a LAT edge reaches 0.5 ns
-* rising and 3 ns falling, Newton fails there on some strobes and the run stops.
-.option method=gear trtol=3
+* trtol 1, as ngspice sets for the testmode runs with their XSPICE bridges. At the default 7
+* the step over a LAT edge reaches 0.5 ns rising and 3 ns falling, Newton fails on some
+* strobes and the run stops; at 3 testmode runs still stopped.
+.option method=gear trtol=1
 .control
 set num_threads=1
 * Newton, gmin and source stepping find no operating point at ss_cold with the extracted

@@ -39,9 +39,6 @@ set num_threads=1
 * Newton, gmin and source stepping find no operating point at ss_cold with the extracted
 * integrators; a pseudo-transient of 30 us, as in the pole bench, finds it.
 optran 0 0 0 20n 30u 0
-* ngspice cuts trtol to 1 for any XSPICE device, which doubles the time points; 3 keeps the
-* count and DONE timing and lets Icarus keep up at every corner.
-set xtrtol=3
 save v(test) v(done) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(iin) v(bs)
 tran 10n 69.5312u
 meas tran test_rise when v(test)=0.6 rise=1
