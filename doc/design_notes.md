@@ -128,26 +128,51 @@ operating point and start; whether that and a change to the reference loop also 
 stops later in a run has not been run yet. The IREF diagnosis was wrong: the next section gives
 the real place of these stops.
 
-## Open: whole runs that stop at the comparator strobe
+## Whole runs that stop at the comparator strobe
 
-The stops are Newton failures at the comparator's strobe, where LAT rises and the latch nodes are
-pushed a little above VDD. ngspice names IREF only because it is the second node of the netlist,
-so the earlier diagnosis of a stop at the IREF pin was wrong. With the integrators of the corner
-issue (local cascode line, cascoded booster, output copy with its own booster), the stops came back
-more often. A local `signoff run -j 6 signoff/newsid.toml` on those cells (schematic, commit
-20d0002, build/signoff/newsid) stopped in 8 whole runs of modulator_dc: tt at -5 uA (after
-6.45 us), ss_cold at 0 uA (no operating point) and +5 uA (after 17.0 us), and the mismatch samples
-1, 2 and 3 at -5 uA and 2 and 4 at +5 uA (after 3.0 to 55.7 us).
+The stops are Newton failures at the comparator's LAT edges. ngspice names IREF only because it
+is the second node of the netlist, so the earlier diagnosis of a stop at the IREF pin was wrong.
+A local `signoff run -j 6 signoff/newsid.toml` on the integrators of the corner issue (schematic,
+commit 20d0002) stopped in 8 modulator_dc runs: tt at -5 uA (after 6.45 us), ss_cold at 0 uA (no
+operating point) and +5 uA (after 17.0 us), and the mismatch samples 1, 2 and 3 at -5 uA and 2
+and 4 at +5 uA (after 3.0 to 55.7 us).
 
-One cure was tried and taken out again. It put estimated wire loads on the latch's internal nodes
-(5 fF on O1 and O2, 3 fF on D1, D2 and TAIL, 2 fF on S1 and S2), held the output latch at Y low
-while CLEAR is high (a kit three-input NOR in place of one of its two-input NORs), sharpened the
-bench clock edges to 0.1 ns and set xtrtol to 3 in the testmode bench. Single runs at one corner
-(`signoff sim`, schematic) then gave: modulator_dc at tt and +5 uA stopped after 24.06 us, the testmode run at tt (+10 uA,
-level 1) stopped after 48.67 us, ss_cold at -5 uA still found no operating point, while ss_cold at
-0 uA completed (mean 0) and the testmode run at ff_hot completed (96 ones, DONE after 150.5
-cycles). The change therefore did not cure the stops and was not kept. The stops stay open, with
-the rows that they leave unmeasured in signoff/pending.
+Saving every node of the tt run at -5 uA up to its stop shows what happens. The simulator crosses
+every LAT rise in two steps of about 0.3 ns, and the latch regenerates inside the second one. LAT
+falls 30 ns later, when the steps have grown to about 3 ns, and that edge is crossed in one or two
+steps. Nothing before either edge moves fast, so the truncation-error control has no warning of
+it. On an unlucky strobe Newton does not converge in such a step. The PSP models are loaded
+through OSDI, which evaluates them at the last Newton iterate (ngspice keeps no predictor), so a
+diverged iterate stays in place when the step is cut by 8, and every later try fails until the
+step falls below its minimum. That is why a stop is sudden, why it names the first free node, and
+why it moves or vanishes when anything in the run changes (tmax by 0.1%, a saved node, a 1 pF
+capacitor on IREF did not move it). Only a count over many runs judges a cure.
+
+What was tried, each counted on modulator_dc at every corner with the five mismatch samples at
+tt (`signoff sim signoff/newsid.toml modulator_dc testmode`):
+
+| Change | Stops | Run |
+|---|---|---|
+| None (commit 20d0002, schematic) | 8 of 19 modulator_dc runs | local signoff run |
+| Latch wire loads (5 fF on O1 and O2, 3 fF on D1, D2 and TAIL, 2 fF on S1 and S2) and Y held low by CLEAR through a kit three-input NOR, schematic | 7 of 19 modulator_dc (ss_cold at -5 uA without an operating point), 2 of the 10 testmode runs that finished, at xtrtol 3 | build/count1, the tree of commit 0b2bfa3 before its LAT load and IIN ramp |
+| The above with a 20 fF wire load on LAT, integrators extracted | 6 of the 15 runs that had started, the three at ss_cold without an operating point; with the pseudo-transient operating point those three stopped after 2.2, 5.7 and 13.9 us. Stops now also on LAT's falling edge | build/count2, commit 223b7b4, stopped early |
+| The above with trtol 3 | no stop in the three ss_cold runs that stopped at 2.2 to 13.9 us, run past twice that time | build/var, single runs |
+
+The latch loads and the LAT load are kept, because a drawn latch and a LAT line crossing the
+modulator carry that much wiring, and the latch now regenerates over about 1.5 ns in six steps
+instead of inside one. The defined state of the output latch during CLEAR is kept for its own
+sake. None of them cures the stops. Tighter step control does: the testmode runs, which ngspice
+runs at trtol 1 because of their XSPICE bridges, never stopped in any earlier CI run, while
+normal runs at the default 7 did. Every whole run now runs at trtol 1 (modulator_dc and supply
+set it, testmode gets it from ngspice). At trtol 3 two of the testmode runs of build/count1
+still stopped, so 3 is not enough. A run costs about 1.7 times as much as at 7 (95, 124 and
+160 s of CPU for the first 10 us at tt with trtol 7, 3 and 1, extracted integrators, build/var).
+
+The operating point is a separate failure. With the extracted integrators Newton, gmin and source
+stepping found no operating point at ss_cold at any input, and with a reltol of 1e-4 not at tt
+either: the iterate drives the IIN pin through its 100 Mohm far negative and a model returns
+NaN. The whole-run benches now find it with a pseudo-transient (`optran 0 0 0 20n 30u 0`), as
+the pole bench already did, and IIN rises from zero over the first microsecond, inside the reset.
 
 ## Drawn integrator behind the schematic
 
