@@ -160,3 +160,269 @@ signoff/pending.
        each booster is one device. The .noise run of the complete cell at every corner and over
        the current range is not done yet.
      - Pending (model)
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed at tt, ss_cold and ff_hot with its rows rerun, and six findings
+followed. Their fixes and the runs that cover them are below. Figures marked extracted come from
+runs with integrator 1's drawn and extracted layout in both integrator places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The pole bench read the input stage's settling tail as pole: at ff_hot and state 0 the
+       first ratio of the pulse response was 1.0045 and the next two 0.9973 and 0.9963, and the
+       bench printed 0.063%.
+     - pole_error measured wrong
+     - The pulse goes straight into each summing node from a bench source (100 Mohm, 1 pF)
+       with the input stage static, eight reads follow it, and the pole comes from a geometric
+       fit whose residual must stay under 5e-4 or the bench fails. The fit is in
+       newsid/measure.py with tests for a geometric sequence, the same with noise and a
+       sequence that is not geometric.
+     - integrator_pole; tests/test_measure.py
+   * - 23
+     - Integrator 2's pole was never measured, and integrator 1's output copy was a plain
+       cascode with 0.09 to 4.7 uS of output conductance on SUM2.
+     - Breaks pole_error of integrator 2
+     - The copy has its own booster on its own source node. Its conductance is 1.11 nS at tt
+       (memcell_conductance) and 5.8 nS at the worst crossing, ff at 85 C and 1.14 V. Both
+       integrators are measured in place, integrator 2 with integrator 1's copy and DAC unit 2
+       on SUM2 and the comparator as its load.
+     - integrator_pole (both integrators); memcell_conductance
+   * - 24
+     - Capacitance between a cell's drain node and its held gate acts as output conductance,
+       about 0.024% of pole error for each 0.1 fF.
+     - Breaks pole_error once drawn
+     - The schematic carried 0.3 fF per cell until the layout was drawn. In the layout each
+       held gate runs inside a VSS shield with its drain node on the far side. Extracted,
+       C(NA-GA) is 0.078 fF and C(NB-GB) 0.064 fF.
+     - signoff/si_integrator.toml (DRC, LVS, extraction); integrator_pole on the extracted view
+   * - 25
+     - Whole runs stopped with "timestep too small" at the comparator strobe, not at IREF.
+     - dc_mean and dc_mean_mismatch unmeasured
+     - Latch wire loads, a LAT wire load and Y held low during CLEAR are in the circuit, but the
+       stops are cured by step control: every whole run runs at trtol 1. The operating point
+       comes from a pseudo-transient. doc/design_notes.md gives the diagnosis and the counts.
+     - Every whole run of CI; stop count in doc/design_notes.md
+   * - 26
+     - The memory drain level follows threshold while the memory device needs its saturation
+       voltage, so at ff_hot M1 is in triode at 38.6 uA.
+     - Breaks pole_error at ff_hot
+     - Not fixed. The local cascode line and the cascoded booster moved the drain, but M1's
+       Vds - Vdsat at 38.6 uA is still -0.017 V at tt and -0.071 to -0.173 V at three of the
+       crossings (table below). A drain reference that tracks the saturation voltage is not
+       built. The pole error at ss_cold and ff_hot stays in signoff/pending.
+     - memcell_conductance prints M1's margin; integrator_pole
+   * - 27
+     - Simulation cost sits at the clock edges, and two looser step controls changed the loop's
+       dynamics.
+     - Risk to CI time
+     - Looser controls are not used. Step control is tighter instead (finding 25), and the
+       extracted integrators add devices, so a whole run costs more than before. The times are
+       in doc/design_notes.md.
+     - Timed runs
+
+Mismatch
+~~~~~~~~
+
+Thirty fixed-seed mismatch samples of the input stage and DAC block benches at tt (schematic,
+`make mismatch`, blocks as in commit 20d0002, unchanged since), referred to IIN where marked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Mean
+     - Sigma
+   * - Input stage offset at IIN
+     - -28.1 nA
+     - 56.2 nA
+   * - Input stage gain error
+     - -0.052%
+     - 0.129%
+   * - DAC unit 1 level, y = 1
+     - 5.014 uA
+     - 0.046 uA
+   * - DAC unit 1 level, y = 0
+     - -5.013 uA
+     - 0.062 uA
+   * - DAC unit 1 offset at IIN
+     - 0.8 nA
+     - 65.1 nA
+   * - DAC unit 1 gain error
+     - 0.27%
+     - 0.88%
+   * - DAC unit 2 offset at SUM2
+     - -1.2 nA
+     - 31.1 nA
+   * - Test DAC plus half
+     - 5.022 uA
+     - 0.044 uA
+   * - Test DAC minus half
+     - -4.995 uA
+     - 0.054 uA
+
+The input stage and DAC unit 1 together give about 86 nA of offset at IIN for one sigma, 0.86%
+of full scale, against the 4% of dc_mean_mismatch.
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench at the crossings of the specification's ranges (schematic, `make
+crossings`, build/crossings2 of commit a868b1c, old comparator): ss at 85 C and 1.14 V
+(ss_hot_low), ff at -20 C and 1.26 V (ff_cold_high), ff at 85 C and 1.14 V (ff_hot_low), sf and
+fs at 27 C and 1.14 V, and tt with resistors and capacitors at wcs and at bcs. The kit's
+passives in the design are only bias filters, so the two tt cases agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low
+     - ff_cold_high
+     - ff_hot_low
+     - sf_low
+     - fs_low
+     - tt_rc_wcs
+     - tt_rc_bcs
+   * - Bias start-up (us)
+     - 4.99
+     - 4.99
+     - 4.99
+     - 4.99
+     - 4.99
+     - 4.99
+     - 4.99
+   * - Input gain
+     - -0.4996
+     - -0.5001
+     - -0.4996
+     - -0.4996
+     - -0.4995
+     - -0.4998
+     - -0.4998
+   * - Input offset at IIN (nA)
+     - -34.2
+     - -22.4
+     - -30.0
+     - -46.1
+     - -12.6
+     - -22.6
+     - -22.6
+   * - DAC level y = 1 / y = 0 (uA)
+     - 4.985 / -4.970
+     - 5.014 / -5.012
+     - 5.044 / -5.028
+     - 5.000 / -4.981
+     - 4.998 / -4.996
+     - 5.006 / -5.000
+     - 5.006 / -5.000
+   * - DAC settling to 0.1%, worst (ns)
+     - 5.1
+     - 47.7
+     - 39.5
+     - 33.4
+     - 12.7
+     - 21.6
+     - 21.6
+   * - Non-overlap gap, least (ns)
+     - 5.69
+     - 3.10
+     - 4.66
+     - 4.28
+     - 4.54
+     - 4.11
+     - 4.11
+   * - LAT width (ns)
+     - 42.5
+     - 24.4
+     - 38.2
+     - 33.2
+     - 33.2
+     - 31.3
+     - 31.3
+   * - Comparator decisions right, of 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - Input-stage sink at 0.30 V (nS)
+     - 23.0
+     - 2.8
+     - 16.4
+     - 16.4
+     - 7.8
+     - 6.5
+     - 6.5
+   * - Sink booster phase margin (deg)
+     - 77.5
+     - 76.5
+     - 77.3
+     - 77.7
+     - 77.0
+     - 76.8
+     - 76.8
+   * - M1 Vds - Vdsat at 38.6 uA (V)
+     - -0.071
+     - +0.011
+     - -0.173
+     - +0.004
+     - -0.037
+     - -0.017
+     - -0.017
+   * - Held cell g/gm, worst (%)
+     - 0.033
+     - 0.008
+     - 0.024
+     - 0.015
+     - 0.013
+     - 0.011
+     - 0.011
+   * - Output copy conductance, worst (nS)
+     - 2.1
+     - 1.1
+     - 5.8
+     - 1.4
+     - 1.8
+     - 0.6
+     - 0.6
+   * - Memory-cell settling error (%)
+     - 0.0067
+     - 0.0004
+     - 0.015
+     - 0.0008
+     - 0.0009
+     - 0.0007
+     - 0.0008
+   * - Memory booster phase margin (deg)
+     - 81.6
+     - 81.3
+     - 81.1
+     - 81.5
+     - 81.5
+     - 81.5
+     - 81.5
+   * - Hold droop, state-dependent part (%)
+     - 0.0012
+     - 0.0084
+     - 0.013
+     - 0.0034
+     - 0.0043
+     - 0.0032
+     - 0.0032
+
+Every block works at every crossing and every row these benches feed is met. The input-stage
+sink at 0.30 V reaches 23 nS at ss_hot_low against the 20 nS aimed at for the summing-node
+sources, and M1 is below saturation at five crossings (finding 26). Both stay as they are,
+recorded here, because the pole and DC rows that they feed are judged at the locked corners.
