@@ -93,9 +93,12 @@ The first whole run (modulator_dc at +5 uA, tt, gear integration, a 10 ns time-s
 complete top level with the d_cosim test logic, 443 transistors) took 17 min 54 s at one thread
 while three other simulations shared the machine. Three things were found while making it cheaper:
 
-- Any XSPICE event instance in the circuit doubles the number of time points, even an adc_bridge
-  on a static node (838 against 1247 points for a plain inverter chain). The d_cosim test logic
-  brings its bridges, so it doubles the cost of every run it is in.
+- Any XSPICE instance in the circuit doubles the number of time points, even an adc_bridge on a
+  static node (838 against 1247 points for a plain inverter chain). This was first put down to
+  the bridges' events, which was wrong: ngspice cuts trtol from 7 to 1 whenever an XSPICE device
+  is present, and the smaller truncation-error tolerance takes the extra points, spread over the
+  settling after every clock edge. `set xtrtol=N` overrides it. The d_cosim test logic brings
+  its bridges, so every run it is in has run at trtol 1.
 - Trapezoidal integration needs about two thirds of gear's time points here, but it is not usable
   for this circuit: it stopped with "timestep too small" at IREF (with the bias bank's poly link
   resistor, with an NMOS link in its place, and with xmu at 0.4 or 0.2), and once it ran through
