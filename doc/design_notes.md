@@ -100,7 +100,7 @@ while three other simulations shared the machine. Three things were found while 
   settling after every clock edge. `set xtrtol=N` overrides it. The d_cosim test logic brings
   its bridges, so every run it is in has run at trtol 1.
 - Trapezoidal integration needs about two thirds of gear's time points here, but it is not usable
-  for this circuit: it stopped with "timestep too small" at IREF (with the bias bank's poly link
+  for this circuit: it stopped with "timestep too small", reported at IREF (with the bias bank's poly link
   resistor, with an NMOS link in its place, and with xmu at 0.4 or 0.2), and once it ran through
   (with a 1 pF capacitor added at IREF) it gave a bitstream mean of 0.33 at +5 uA, where gear
   gives 0.50 on the same netlist. The whole runs therefore stay on gear. The capacitor was taken
