@@ -34,9 +34,10 @@ XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
 .option method=gear trtol=1
 .control
 set num_threads=1
-* Newton, gmin and source stepping find no operating point at ss_cold with the extracted
-* integrators; a pseudo-transient of 30 us, as in the pole bench, finds it.
-optran 0 0 0 20n 30u 0
+* With the extracted integrators Newton, gmin and source stepping find no operating point at
+* ss_cold, and ngspice's own fallback of 10 us fails too; a pseudo-transient of 30 us in
+* 20 ns steps finds it. At ff_hot that pseudo-transient fails and gmin stepping succeeds.
+optran 1 1 1 20n 30u 0
 save v(bs) v(xdut.lat) v(xdut.clear) v(iin_value) v(iin)
 tran 10n 59.375u
 wrdata bits.txt v(bs) v(xdut.lat) v(xdut.clear) v(iin_value)

@@ -30,9 +30,10 @@ VDUT vdd vdd_dut 0
 .option method=gear trtol=1
 .control
 set num_threads=1
-* Newton, gmin and source stepping find no operating point at ss_cold with the extracted
-* integrators; a pseudo-transient of 30 us, as in the pole bench, finds it.
-optran 0 0 0 20n 30u 0
+* With the extracted integrators Newton, gmin and source stepping find no operating point at
+* ss_cold, and ngspice's own fallback of 10 us fails too; a pseudo-transient of 30 us in
+* 20 ns steps finds it. At ff_hot that pseudo-transient fails and gmin stepping succeeds.
+optran 1 1 1 20n 30u 0
 save i(vdut)
 tran 10n 15.625u
 meas tran idut avg i(vdut) from=3.125u to=15.625u

@@ -36,9 +36,10 @@ XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
 .option method=gear
 .control
 set num_threads=1
-* Newton, gmin and source stepping find no operating point at ss_cold with the extracted
-* integrators; a pseudo-transient of 30 us, as in the pole bench, finds it.
-optran 0 0 0 20n 30u 0
+* With the extracted integrators Newton, gmin and source stepping find no operating point at
+* ss_cold, and ngspice's own fallback of 10 us fails too; a pseudo-transient of 30 us in
+* 20 ns steps finds it. At ff_hot that pseudo-transient fails and gmin stepping succeeds.
+optran 1 1 1 20n 30u 0
 save v(test) v(done) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(iin) v(bs)
 tran 10n 69.5312u
 meas tran test_rise when v(test)=0.6 rise=1
