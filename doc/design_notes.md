@@ -177,6 +177,17 @@ either: the iterate drives the IIN pin through its 100 Mohm far negative and a m
 NaN. The whole-run benches now find it with a pseudo-transient (`optran 0 0 0 20n 30u 0`), as
 the pole bench already did, and IIN rises from zero over the first microsecond, inside the reset.
 
+## Whole runs: step control judged against reltol 1e-4
+
+trtol 1 was judged the way the review asks, on modulator_dc at tt and +5 uA with the extracted
+integrators, from the same start, against the same run at reltol 1e-4 (build/judge, commit
+2aa4b12's deck). Both give a mean of 0.500 over the 128 counted bits. The bits are identical up
+to bit 53 and then part, as two runs of a loop at a near-tie must. The runs of ones are 1 to 5
+long against 1 to 6, and the zeros come singly against at most two. The held gate voltages of
+both cells of both integrators over the counted bits agree within 1.3 mV in mean and 0.5 mV in
+spread (for example cell A of integrator 1: 477.6 mV, 22.8 mV sigma, against 477.4 mV and
+22.4 mV). The run took 877 s of CPU at trtol 1, and 1682 s at reltol 1e-4.
+
 ## Drawn integrator behind the schematic
 
 The drawn integrator (layout/si_integrator.py) matched the cell as it stood before the local
