@@ -276,6 +276,24 @@ the same operating point, but ngspice cannot carry it from one run to the next a
 .ic with uic would leave the models' internal nodes at zero. The 4-minute aim is therefore not
 reached without changing the step control or the circuit.
 
+## Pole bench: repeatability
+
+The pole bench was rerun at tt on the extracted integrators at the states 0 and +-13.6 uA, once
+with a 1 uA pulse and once at reltol 1e-5, and compared with the bench as it stands (2 uA,
+reltol 1e-4) in the CI run of commit 57fb28d. The variants ran from the same deck in build/polevar.
+
+| Integrator, state | Bench (%) | 1 uA pulse (%) | reltol 1e-5 (%) |
+|---|---|---|---|
+| 1, -13.6 uA | 0.2008 | 0.1992 | 0.2054 |
+| 1, 0 | 0.1607 | 0.1599 | 0.1615 |
+| 1, +13.6 uA | 0.1730 | 0.1732 | 0.1845 |
+| 2, -13.6 uA | 0.1509 | 0.1484 | 0.1554 |
+| 2, 0 | 0.1686 | 0.1689 | 0.1699 |
+| 2, +13.6 uA | 0.1896 | 0.1869 | 0.2004 |
+
+The pulse size moves no figure by more than 0.003 points, and the tighter tolerance none by more
+than 0.012 points (integrator 1 at +13.6 uA), both inside the 0.02 points asked of the bench.
+
 ## Crossings: comparator decisions
 
 The crossing table counted 0 of 10 comparator decisions right at every crossing. The comparator
