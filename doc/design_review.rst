@@ -208,9 +208,10 @@ runs with integrator 1's drawn and extracted layout in both integrator places.
    * - 25
      - Whole runs stopped with "timestep too small" at the comparator strobe, not at IREF.
      - dc_mean and dc_mean_mismatch unmeasured
-     - Latch wire loads, a LAT wire load and Y held low during CLEAR are in the circuit, but the
-       stops are cured by step control: every whole run runs at trtol 1. The operating point
-       comes from a pseudo-transient. doc/design_notes.md gives the diagnosis and the counts.
+     - Latch wire loads, a LAT wire load and Y held low during CLEAR are in the circuit, but it
+       is tighter step control that cuts the stops: every whole run runs at trtol 1, and the
+       operating point at ss_cold comes from a pseudo-transient. Some mismatch runs still stop,
+       so the fix is not complete. doc/design_notes.md gives the diagnosis and the counts.
      - Every whole run of CI; stop count in doc/design_notes.md
    * - 26
      - The memory drain level follows threshold while the memory device needs its saturation
