@@ -164,12 +164,31 @@ tt (`signoff sim signoff/newsid.toml modulator_dc testmode`):
 The latch loads and the LAT load are kept, because a drawn latch and a LAT line crossing the
 modulator carry that much wiring, and the latch now regenerates over about 1.5 ns in six steps
 instead of inside one. The defined state of the output latch during CLEAR is kept for its own
-sake. None of them cures the stops. Tighter step control does: the testmode runs, which ngspice
-runs at trtol 1 because of their XSPICE bridges, never stopped in any earlier CI run, while
-normal runs at the default 7 did. Every whole run now runs at trtol 1 (modulator_dc and supply
-set it, testmode gets it from ngspice). At trtol 3 two of the testmode runs of build/count1
-still stopped, so 3 is not enough. A run costs about 1.7 times as much as at 7 (95, 124 and
-160 s of CPU for the first 10 us at tt with trtol 7, 3 and 1, extracted integrators, build/var).
+sake. None of them cures the stops. Tighter step control cuts them: the testmode runs, which
+ngspice runs at trtol 1 because of their XSPICE bridges, never stopped in any earlier CI run,
+while normal runs at the default 7 did. Every whole run now runs at trtol 1 (modulator_dc and
+supply set it, testmode gets it from ngspice). At trtol 3 two of the testmode runs of
+build/count1 still stopped, so 3 is not enough. A run costs about 1.7 times as much as at 7 (95,
+124 and 160 s of CPU for the first 10 us at tt with trtol 7, 3 and 1, extracted integrators,
+build/var).
+
+trtol 1 is not a complete cure either. In the CI run of commit 57fb28d (extracted, every whole
+run at trtol 1) three whole runs stopped:
+
+| Bench | Runs | Stopped |
+|---|---|---|
+| modulator_dc, three inputs at tt, ss_cold and ff_hot | 9 | none |
+| modulator_dc, five mismatch samples at -5 and +5 uA | 10 | sample 2 at -5 uA after 2.545 us, sample 3 at +5 uA after 33.0 us |
+| testmode | 8 of 12 finished | none; the four minus-half runs at ss_cold and ff_hot were still running when the CI run was stopped to start the next one |
+| supply | 1 | after 3.33 us |
+| integrator_pole | 3 | none |
+
+Each of the three stops falls about 6 ns after a rising CLK edge, while the latch regenerates
+slowly with both outputs near 0.65 V, at steps of about 0.13 ns (sample 2 rerun with every node
+saved, build/var/s2). The step there is already small, so a further cure must come from the
+latch itself. Its next candidates are a regeneration that keeps the losing side above the output
+inverters' threshold with the new node loads, and a strobe whose edge the simulator sees coming.
+The rows that the stopped runs leave without a value stand in signoff/pending.
 
 The operating point is a separate failure. With the extracted integrators Newton, gmin and source
 stepping found no operating point at ss_cold at any input, and with a reltol of 1e-4 not at tt
