@@ -25,7 +25,7 @@ RRST rst_src rst_n 1k
 
 * The test logic does not act in normal mode: from reset on it holds PARK, UP, DOWN, TEN and
 * CLRQ low. This run therefore takes the core with those lines at their idle levels and leaves
-* out the d_cosim instance, whose event handling doubles the simulator's time steps.
+* out the d_cosim instance and its Icarus process.
 XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
 
 * trtol 1, as ngspice sets for the testmode runs with their XSPICE bridges. At the default 7

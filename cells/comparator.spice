@@ -29,8 +29,8 @@ XR3 D1 LAT VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XR4 D2 LAT VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 
 * latch wire loads
-* Without them the latch regenerates inside one simulator step of 0.3 ns, and Newton fails on
-* some strobes ("timestep too small"). A drawn latch carries at least this much wiring.
+* A drawn latch carries at least this much wiring. With it the latch regenerates over several
+* simulator steps, where without it a 0.3 ns step held the whole decision.
 CWO1 O1 VSS 5f
 CWO2 O2 VSS 5f
 CWD1 D1 VSS 3f
