@@ -278,7 +278,7 @@ Crossings
 ~~~~~~~~~
 
 Each block's shortest bench at the crossings of the specification's ranges (schematic, `make
-crossings`, build/crossings2 of commit a868b1c, old comparator): ss at 85 C and 1.14 V
+crossings`, build/crossings2 on the pole-bench branch, before the comparator change): ss at 85 C and 1.14 V
 (ss_hot_low), ff at -20 C and 1.26 V (ff_cold_high), ff at 85 C and 1.14 V (ff_hot_low), sf and
 fs at 27 C and 1.14 V, and tt with resistors and capacitors at wcs and at bcs. The kit's
 passives in the design are only bias filters, so the two tt cases agree.
