@@ -41,7 +41,7 @@ from the model yet. Rows not met or not built stand in signoff/pending.
 | DC mean error at -5 / 0 / +5 uA | 4% FS | 1.56 / 0 / 0% | 0 / 0 / 0% | 0 / 0 / 3.13% | extracted | yes |
 | DC mean error, five mismatch samples at -5 and +5 uA, tt | 4% FS | worst 1.56% in 8 runs, 2 runs stopped | | | extracted | no |
 | Test count, plus half, live IIN -10 and +10 uA | 92 to 100 | 96, 96 | 96, 96 | 96, 96 | extracted | yes |
-| Test count, minus half, live IIN -10 and +10 uA | 28 to 36 | 32, 32 | not finished | not finished | extracted | tt |
+| Test count, minus half, live IIN -10 and +10 uA | 28 to 36 | 32, 32 | 32, 32 (4) | 32, running (4) | extracted | yes where run |
 | Supply current, VDD plus IREF | 300 uA | run stopped (3) | | | extracted | no value |
 | SNDR at -6 dBFS on the model | 60 dB | not built | | | | no |
 
@@ -59,6 +59,8 @@ extraction, against the 0.3 fF per cell that the schematic carried.
 (build/lay/full2), which also passed DRC in both kit decks and LVS.
 (3) 267.35 uA at tt with the extracted integrators at trtol 7 (`signoff sim` on the layout branch,
 build/lay/supply_tt2), and 250.2 uA on the schematic in the first CI run.
+(4) From the CI run of commit 2b3a698, whose runs repeat those of 57fb28d; its last testmode run,
+at ff_hot with +10 uA, was still running when this table was written.
 
 A whole run costs about 15 min of CPU at one thread (877 s for modulator_dc at tt and +5 uA,
 1102 s for testmode at tt, +10 uA and plus half, both with other runs on the machine), far over
