@@ -28,10 +28,9 @@ RRST rst_src rst_n 1k
 * out the d_cosim instance and its Icarus process.
 XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
 
-* trtol 1, as ngspice sets for the testmode runs with their XSPICE bridges. At the default 7
-* the step over a LAT edge reaches 0.5 ns rising and 3 ns falling, Newton fails on some
-* strobes and the run stops; at 3 testmode runs still stopped.
-.option method=gear trtol=1
+* ngspice's default trtol of 7. The runs that stopped at this setting stopped on LAT's falling
+* edge, which came from a slow delay tap; LAT now falls 7 ns after a clock edge (clock_gen).
+.option method=gear
 .control
 set num_threads=1
 * With the extracted integrators Newton, gmin and source stepping find no operating point at

@@ -36,6 +36,10 @@ XDUT vdd 0 iin iref clk rst_n test level1 level0 bs
 .option method=gear
 .control
 set num_threads=1
+* The d_cosim bridges would make ngspice cut trtol from 7 to 1. xtrtol keeps the 7 of the
+* normal-mode runs, whose step control was judged against reltol 1e-4 (design notes, "Whole
+* runs: step control judged against reltol 1e-4").
+set xtrtol=7
 * With the extracted integrators Newton, gmin and source stepping find no operating point at
 * ss_cold, and ngspice's own fallback of 10 us fails too; a pseudo-transient of 30 us in
 * 20 ns steps finds it. At ff_hot that pseudo-transient fails and gmin stepping succeeds.

@@ -3,8 +3,8 @@
 .subckt clock_gen VDD VSS CLK RST_N CLRQ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB LAT LATB CLEAR CLEARB
 
 * clock taps
-* c is the buffered clock, d1 follows it by about 2 ns, d3 by 7 ns and dl by 27 ns. The gap
-* between the phases is d3 - d1, and the early phases fall d1 ahead of the others.
+* c is the buffered clock, d1 follows it by about 2 ns and d3 by 7 ns. The gap between the
+* phases is d3 - d1, and the early phases fall d1 ahead of the others.
 XI0N cn CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u $ clock input, one kit-buffer load
 XI0P cn CLK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
 XI1N c cn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u $ drives the taps and the flip-flop
@@ -20,13 +20,7 @@ XD3P d3n d1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2
 XD3C VSS d3n VSS VSS sg13_lv_nmos w=2u l=4u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u $ MOS load of the stage
 XD4N d3 d3n VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u $ 3 ns into 75 fF
 XD4P d3 d3n VDD VDD sg13_lv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XD4C VSS d3 VSS VSS sg13_lv_nmos w=2u l=4u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u $ MOS load of the stage
-XD5N dln d3 VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u $ 10 ns into 85 fF
-XD5P dln d3 VDD VDD sg13_lv_pmos w=0.6u l=4u as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
-XD5C VSS dln VSS VSS sg13_lv_nmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u $ MOS load of the stage
-XD6N dl dln VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u $ 10 ns into 85 fF
-XD6P dl dln VDD VDD sg13_lv_pmos w=0.6u l=4u as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
-XD6C VSS dl VSS VSS sg13_lv_nmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u $ MOS load of the stage
+XD4C VSS d3 VSS VSS sg13_lv_nmos w=2.9u l=4u as=0.986e-12 ad=0.986e-12 ps=6.48u pd=6.48u $ MOS load of the stage, with the gate area of the delay stage that LAT no longer needs
 
 * clear register
 * keep = RST_N and not CLRQ, taken on the rising clock edge, so CLEAR moves only in the gap
@@ -98,11 +92,13 @@ XF6 PH2E d3 f2 VDD sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68u pd
 XF7N PH2EB PH2E VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u $ line driver, 0.4 pF
 XF7P PH2EB PH2E VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 
-* LAT = d3 and not dl: rises in the gap after PH2 falls and lasts about 20 ns
-XG1 LAT d3n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u $ NOR of d3n and dl, drives the comparator
-XG2 LAT dl VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XG3 g1 d3n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
-XG4 LAT dl g1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+* LAT = d3: rises in the gap after PH2 falls and falls with d3 in the gap after PH1, as PH2
+* rises, so the comparator decides once and then rests in reset through PH2. Both edges follow
+* a clock edge by 7 ns, where the simulator already takes short steps. An earlier LAT fell 20 ns
+* into PH1 from a 27 ns delay tap, whose slow ramp let the steps grow to 1 to 3 ns before the
+* edge, and Newton failed on that edge in 3 of 10 runs of 30 us at trtol 7.
+XG1 LAT d3n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u $ inverter, drives the comparator
+XG2 LAT d3n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u $ the rise of the former two-input NOR with its two 2 um PMOS in series
 XG5N LATB LAT VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u $ complement for the comparator
 XG5P LATB LAT VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 
