@@ -208,10 +208,14 @@ runs with integrator 1's drawn and extracted layout in both integrator places.
    * - 25
      - Whole runs stopped with "timestep too small" at the comparator strobe, not at IREF.
      - dc_mean and dc_mean_mismatch unmeasured
-     - Latch wire loads, a LAT wire load and Y held low during CLEAR are in the circuit, but it
-       is tighter step control that cuts the stops: every whole run runs at trtol 1, and the
-       operating point at ss_cold comes from a pseudo-transient. Some mismatch runs still stop,
-       so the fix is not complete. doc/design_notes.md gives the diagnosis and the counts.
+     - Latch wire loads, a LAT wire load and Y held low during CLEAR are in the circuit. At
+       trtol 7 every stop of a count fell on LAT's falling edge, which came off the slow ramp
+       of a 27 ns delay tap; LAT is now d3, with both edges 7 ns after a clock edge, and no run
+       stops there, so the whole runs are back at trtol 7. Three of the 19 modulator_dc runs of
+       CI still stop as the latch starts to regenerate after LAT rises, so the fix is not
+       complete; neither trtol 1 nor a slower LAT rise removed those. The operating point at
+       ss_cold comes from a pseudo-transient. The design notes give the diagnosis and the
+       counts.
      - Every whole run of CI; stop count in doc/design_notes.md
    * - 26
      - The memory drain level follows threshold while the memory device needs its saturation
@@ -226,9 +230,11 @@ runs with integrator 1's drawn and extracted layout in both integrator places.
      - Simulation cost sits at the clock edges, and two looser step controls changed the loop's
        dynamics.
      - Risk to CI time
-     - Looser controls are not used. Step control is tighter instead (finding 25), and the
-       extracted integrators add devices, so a whole run costs more than before. The times are
-       in doc/design_notes.md.
+     - Looser controls than ngspice's default are not used. With LAT taken from d3 (finding 25)
+       the runs are back at trtol 7, testmode too through xtrtol, judged against reltol 1e-4,
+       and a run takes about 183 time points a period instead of 436 at trtol 1. CI took 274
+       CPU-minutes (commit 29cc70e), still over the 200 aimed at; the extracted integrators
+       (135 devices each) are more than half of the 514 transistors evaluated at every point.
      - Timed runs
 
 Mismatch
@@ -283,6 +289,11 @@ crossings`, build/crossings2 on the pole-bench branch, before the comparator cha
 fs at 27 C and 1.14 V, and tt with resistors and capacitors at wcs and at bcs. The kit's
 passives in the design are only bias filters, so the two tt cases agree.
 
+.. [#clk] clock_block alone at the seven crossings with the clock generator of commit 29cc70e,
+   where LAT falls with d3 instead of a 27 ns tap (build/crossings_clk). Before that change the
+   least gaps were 5.69, 3.10, 4.66, 4.28, 4.54, 4.11 and 4.11 ns, and LAT was 24.4 to 42.5 ns
+   wide.
+
 .. list-table::
    :header-rows: 1
 
@@ -334,22 +345,22 @@ passives in the design are only bias filters, so the two tt cases agree.
      - 12.7
      - 21.6
      - 21.6
-   * - Non-overlap gap, least (ns)
-     - 5.69
-     - 3.10
-     - 4.66
-     - 4.28
-     - 4.54
-     - 4.11
-     - 4.11
-   * - LAT width (ns)
-     - 42.5
-     - 24.4
-     - 38.2
-     - 33.2
-     - 33.2
-     - 31.3
-     - 31.3
+   * - Non-overlap gap, least (ns) [#clk]_
+     - 5.98
+     - 3.24
+     - 4.86
+     - 4.49
+     - 4.76
+     - 4.31
+     - 4.31
+   * - LAT width (ns) [#clk]_
+     - 196.4
+     - 196.1
+     - 196.3
+     - 196.3
+     - 196.4
+     - 196.2
+     - 196.2
    * - Comparator decisions right, of 10
      - 10
      - 10

@@ -24,50 +24,47 @@ IREF -> bias bank -> VBN, VBNC, VBP, VBPC        CLK, RST_N -> clock generator -
 
 ## Results
 
-The figures below come from the CI run of commit 57fb28d on a clean clone (`bash .ci/run`, one
-ngspice thread a run, 8 cores). That run was stopped after 71 minutes, with four testmode runs and the drawn cell's
-own configuration left, to start the run of the next commit. Integrator 1 is drawn
-(doc/si_integrator_layout.png), and every bench that places si_integrator simulates its capacitance extraction, in both integrator places;
-the benches that place a memory cell or a sink on its own simulate the schematic. Nothing comes
-from the model yet. Rows not met or not built stand in signoff/pending.
+The figures below come from the CI run of commit 29cc70e on a clean clone (`bash .ci/run` with
+an empty HOME, one ngspice thread a run, 8 cores). Integrator 1 is drawn
+(doc/si_integrator_layout.png), and every bench that places si_integrator simulates its
+capacitance extraction, in both integrator places; the benches that place a memory cell or a sink
+on its own simulate the schematic. Nothing comes from the model yet. Rows not met or not built
+stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Met |
 |---|---|---|---|---|---|---|
-| Integrator pole error, worst of both integrators over 0, +-6.8, +-13.6 uA | 0.4% | 0.210% | 0.469% | no figure (1) | extracted | tt only |
-| Memory-cell settling error, 38.6 to 11.4 uA | 0.1% | 0.0008% | 0.0009% | 0.019% | extracted | yes |
+| Integrator pole error, worst of both integrators over 0, +-6.8, +-13.6 uA | 0.4% | 0.212% | 0.353% | no figure (1) | extracted | tt and ss_cold |
+| Memory-cell settling error, 38.6 to 11.4 uA | 0.1% | 0.0008% | 0.0007% | 0.018% | schematic | yes |
 | Integrator settling error, drawn cell alone (si_integrator.toml) | 0.1% | 0.0025% | 0.0058% | 0.0005% | extracted (2) | yes |
 | Booster phase margin, 11.4 to 38.6 uA, both phases | 60 deg | 81.5 deg | 81.5 deg | 81.2 deg | schematic | yes |
 | Sink booster phase margin | 60 deg | 76.8 deg | 76.7 deg | 77.0 deg | schematic | yes |
-| DC mean error at -5 / 0 / +5 uA | 4% FS | 1.56 / 0 / 0% | 0 / 0 / 0% | 0 / 0 / 3.13% | extracted | yes |
-| DC mean error, five mismatch samples at -5 and +5 uA, tt | 4% FS | worst 1.56% in 8 runs, 2 runs stopped | | | extracted | no |
+| DC mean error at -5 / 0 / +5 uA | 4% FS | 1.56 / 1.56 / 0% | 0 / 0 / 0% | 1.56 / run stopped / 1.56% | extracted | where run (3) |
+| DC mean error, five mismatch samples at -5 and +5 uA, tt | 4% FS | worst 1.56% in 8 runs, 2 runs stopped (3) | | | extracted | where run |
 | Test count, plus half, live IIN -10 and +10 uA | 92 to 100 | 96, 96 | 96, 96 | 96, 96 | extracted | yes |
-| Test count, minus half, live IIN -10 and +10 uA | 28 to 36 | 32, 32 | 32, 32 (4) | 32, running (4) | extracted | yes where run |
-| Supply current, VDD plus IREF | 300 uA | run stopped (3) | | | extracted | no value |
+| Test count, minus half, live IIN -10 and +10 uA | 28 to 36 | 32, 32 | 32, 33 | 32, 32 | extracted | yes |
+| Supply current, VDD plus IREF | 300 uA | 266.5 uA | | | extracted | yes |
 | SNDR at -6 dBFS on the model | 60 dB | not built | | | | no |
 
 A DC mean error of 1.56% is one count of the 128 bits. DONE rose 150.5 periods after TEST in
-every testmode run that finished. Three whole runs stopped with "timestep too small" during a
-comparator regeneration: mismatch sample 2 at -5 uA, sample 3 at +5 uA and the supply run; their
-rows stand in signoff/pending, and the stops are the open item of doc/design_notes.md. Every whole
-run is at trtol 1 and finds its operating point by gmin stepping or, at ss_cold, by a
-pseudo-transient. The drawn integrator has C(NA-GA) = 0.078 fF and C(NB-GB) = 0.064 fF in its
+every testmode run. The drawn integrator has C(NA-GA) = 0.078 fF and C(NB-GB) = 0.064 fF in its
 extraction, against the 0.3 fF per cell that the schematic carried.
 
-(1) Integrator 1's response at +13.6 uA is not geometric at ff_hot (residual 6.5e-4 against
-5e-4), so the bench gives no figure. Read without that check the states give 0.17 to 0.56%.
+(1) At ff_hot the responses at +13.6 uA are not geometric (residual 5.7e-4 for integrator 1 and
+2.9e-3 for integrator 2, against 5e-4), so the bench gives no figure. Read without that check the
+states give 0.16 to 0.51%. The memory device leaves saturation at 38.6 uA there (design review,
+finding 26).
 (2) From `signoff run signoff/si_integrator.toml` on the layout branch before its merge
 (build/lay/full2), which also passed DRC in both kit decks and LVS.
-(3) 267.35 uA at tt with the extracted integrators at trtol 7 (`signoff sim` on the layout branch,
-build/lay/supply_tt2), and 250.2 uA on the schematic in the first CI run.
-(4) From the CI run of commit 2b3a698, whose runs repeat those of 57fb28d; its last testmode run,
-at ff_hot with +10 uA, was still running when this table was written.
+(3) Three of the 19 modulator_dc runs stopped with "timestep too small" as the comparator latch
+began to regenerate: ff_hot at 0 uA, mismatch sample 5 at -5 uA and sample 1 at +5 uA. No
+testmode, supply or pole run stopped. The design notes ("Whole runs: LAT's falling edge") give
+the count and what was tried.
 
-A whole run costs about 15 min of CPU at one thread (877 s for modulator_dc at tt and +5 uA,
-1102 s for testmode at tt, +10 uA and plus half, both with other runs on the machine), far over
-the 3.5 and 5 minutes aimed at. A whole CI run takes more than 71 minutes on 8 cores and, by those run
-times, an estimated 8 CPU-hours, far over the 200 CPU-minutes aimed at.
-The extracted integrators (136 devices each against 64) and the tighter step control each cost
-about 1.5 to 1.7 times.
+Whole runs take about 6.5 min of CPU for modulator_dc and 9 min for testmode at one thread, with
+eight runs on the 8 cores, against the 3.5 and 5 minutes aimed at. That CI run took 2436 s of
+wall time and 16464 s of CPU (274 CPU-minutes, against the 200 aimed at). Before LAT was taken
+from d3 and the runs went back to trtol 7, a whole run cost about twice as much and CI an estimated
+9 CPU-hours.
 
 ## Set-up
 
@@ -79,7 +76,10 @@ make test       # unit tests, signoff run on each configuration, and the pending
 ```
 
 `make typical` runs the typical corner alone, every run at once, and prints the bitstream mean at
-DC inputs of -5, 0 and +5 uA, the supply current and the self-test counts. `make test` is what CI runs (.ci/run installs the tools first).
+DC inputs of -5, 0 and +5 uA, the supply current and the self-test counts: eight runs, which took
+9 min 35 s of wall time and 3052 s of CPU on 8 cores, with three other runs on the machine (the
+tree of commit 29cc70e before its wider load on d3). `make test` is what CI runs (.ci/run
+installs the tools first).
 
 The project needs `signoff`, its sign-off command, installed on the machine with ngspice 45,
 Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from

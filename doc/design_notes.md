@@ -82,10 +82,12 @@ branch for the DAC. The sinks now stay at or below 16 nS from 0.30 to 0.65 V at 
 
 The first clock generator used a chain of 22 kit delay cells and two kit flip-flops, 310
 transistors in all, which made it the largest block in every whole-modulator run. The clock
-generator is now 86 sg13_lv transistors: three taps from long-channel inverters with MOS loads
+generator became 86 sg13_lv transistors: three taps from long-channel inverters with MOS loads
 (about 2, 7 and 27 ns) decoded into the phases, and a transmission-gate flip-flop for CLEAR. Over
 the three corners the gaps are 4.1 to 6.8 ns, the early phases lead by 2.1 to 2.7 ns and LAT is
-30 to 35 ns wide (benches/clock_block.sp).
+30 to 35 ns wide (benches/clock_block.sp). The 27 ns tap, which served only LAT's fall, has since
+been removed, because Newton failed on the edge it made (see "Whole runs: LAT's falling edge").
+The clock generator is now 78 transistors.
 
 ## Whole-modulator runs: simulator time
 
@@ -186,15 +188,87 @@ run at trtol 1) three whole runs stopped:
 Each of the three stops falls about 6 ns after a rising CLK edge, while the latch regenerates
 slowly with both outputs near 0.65 V, at steps of about 0.13 ns (sample 2 rerun with every node
 saved, build/var/s2). The step there is already small, so a further cure must come from the
-latch itself. Its next candidates are a regeneration that keeps the losing side above the output
+latch itself. Its next candidates were a regeneration that keeps the losing side above the output
 inverters' threshold with the new node loads, and a strobe whose edge the simulator sees coming.
-The rows that the stopped runs leave without a value stand in signoff/pending.
+The first was measured and holds already: the losing output dips to 0.82 V at least in the
+stopped run and to 0.64 V at ss_cold in comparator_block, above the inverters' 0.44 to 0.52 V,
+and S1 and S2 are never high together. The second was the cure (next section).
 
 The operating point is a separate failure. With the extracted integrators Newton, gmin and source
 stepping found no operating point at ss_cold at any input, and with a reltol of 1e-4 not at tt
 either: the iterate drives the IIN pin through its 100 Mohm far negative and a model returns
 NaN. The whole-run benches now find it with a pseudo-transient (`optran 0 0 0 20n 30u 0`), as
 the pole bench already did, and IIN rises from zero over the first microsecond, inside the reset.
+
+## Whole runs: LAT's falling edge, the cause of the stops
+
+A count at the default trtol of 7 found where the runs stopped. modulator_dc at tt was run at ten
+inputs (-6.2, -4.4, -3.1, -1.7, -0.6, +0.4, +1.3, +2.9, +4.1 and +5.8 uA) for 30 us each, from
+the deck of commit 9d6d74f with extracted integrators (build/cnt, scratch copies of the signoff
+run folder, one thread a run):
+
+| Circuit | Runs that stopped, of 10 | Where |
+|---|---|---|
+| As committed (5 fF on O1 and O2) | 3 | 32.6 to 33.8 ns after a CLK rise |
+| 20 fF on O1 and O2 | 7 | 32.6 to 33.3 ns after a CLK rise |
+| 40 fF on O1 and O2 | 5 | 32.9 to 33.9 ns after a CLK rise |
+| LAT taken from d3 (below) | 0 | |
+
+Every one of the 15 stops fell on LAT's falling edge. LAT was d3 and not dl, and dl came from a
+27 ns delay tap: two long-channel inverters with MOS loads whose output ramps for about 10 ns.
+The run at -0.6 uA, rerun with every node saved up to its stop (build/var/lf), shows the steps
+growing to 2.2 to 3.2 ns over that smooth ramp, LAT starting to fall inside a 1.1 ns step, and
+Newton failing on the next one, with the whole comparator latch resetting at once. A heavier
+latch load made it worse, since more charge moves in that step. The runs at trtol 1 stopped less
+often because their steps never grew so long. The three stops left at trtol 1 fell elsewhere,
+about 6 ns after a CLK rise during a regeneration; the count over CI's whole runs below shows
+whether any such stop is left.
+
+The cure is in clock_gen: LAT is now d3 itself, through an inverter. It rises where it did, in the
+gap after PH2 falls, and falls with d3 7 ns after the falling clock edge, in the gap after PH1 and
+as PH2 rises, so the comparator decides once and rests in reset through PH2, when its input
+settles. Both LAT edges now follow a clock edge by 7 ns, where the simulator already takes short
+steps. The delay stage of dl (6 transistors) is gone, and d3 keeps its load through a wider MOS
+capacitor, so the gaps stay 4.3 to 6.7 ns over tt, ss_cold and ff_hot (clock_block) and at least
+3.24 ns at the crossings (ff at -20 C and 1.26 V). LAT is now 196 ns wide. None of the ten count
+runs stopped, and each took 184 s of CPU for its 30 us against 245 s before, since the ramps of
+dl also took time points.
+
+With that, the whole runs are back at ngspice's default trtol of 7 (modulator_dc and supply), and
+the testmode runs keep 7 through `set xtrtol=7` rather than the 1 that ngspice sets for their
+d_cosim bridges. The judge of trtol 7 against reltol 1e-4 is in the next section.
+
+The CI run of commit 29cc70e on a clean clone counted the stops over every whole run:
+
+| Bench | Runs | Stopped |
+|---|---|---|
+| modulator_dc, three inputs at tt, ss_cold and ff_hot | 9 | ff_hot at 0 uA after 42.00 us |
+| modulator_dc, five mismatch samples at -5 and +5 uA | 10 | sample 5 at -5 uA after 4.50 us, sample 1 at +5 uA after 14.26 us |
+| testmode, every corner, level and live input | 12 | none |
+| supply | 1 | none |
+| integrator_pole | 3 | none |
+
+No run stopped on LAT's fall. The three stops fall 4.6 to 5.6 ns after a CLK rise, as LAT rises
+(4.55 ns after CLK at tt) and the latch starts to regenerate. Sample 5 at -5 uA, rerun with every
+node saved (build/var/s5), crosses LAT's rise in steps of 0.2 to 0.28 ns that the ramp of d3n
+set, and Newton fails on the step after LAT reaches 0.5 V, as the tail switch turns on
+and the latch nodes start to fall. These are the stops that trtol 1 left (2 of 19 modulator_dc
+runs in the CI run of 57fb28d), so they do not come from the step control.
+
+A slower LAT rise was tried against them, so that the latch would start over several steps: the
+LAT inverter's PMOS at 0.3/0.5 um gives a 3.1 ns rise instead of 0.9 ns. It was counted against
+the committed circuit on 40 mismatch runs each at tt (seeds 101 to 140, ten inputs from -5.3 to
++5.9 uA, 30 us each, trtol 7, build/cnt2): one of the 40 stopped in each (committed: seed 115 at
++0.3 uA after 22.9 us; slower rise: seed 110 at +5.9 uA after 8.4 us, 7.1 ns after CLK, as the
+latch began to regenerate with steps of 0.37 ns). It is not a cure and was not kept. Every
+measure tried so far leaves a regeneration that starts inside a step several times the latch's
+time constant; the rows that the stopped runs leave without a value (dc_mean at ff_hot,
+dc_mean_mismatch) stand in signoff/pending.
+
+The CI run took 2436 s of wall time and 16464 s of CPU on 8 cores (274 CPU-minutes; the last few
+minutes shared the machine with the count above). modulator_dc runs took about 400 s each and
+testmode runs about 550 s with eight runs at once, integrator_pole about 920 s and supply 153 s.
+A run takes about 183 time points a period, against 436 at trtol 1 with the old LAT.
 
 ## Whole runs: step control judged against reltol 1e-4
 
@@ -206,6 +280,21 @@ long against 1 to 6, and the zeros come singly against at most two. The held gat
 both cells of both integrators over the counted bits agree within 1.3 mV in mean and 0.5 mV in
 spread (for example cell A of integrator 1: 477.6 mV, 22.8 mV sigma, against 477.4 mV and
 22.4 mV). The run took 877 s of CPU at trtol 1, and 1682 s at reltol 1e-4.
+
+The same judge was made again for trtol 7 with the clock generator of commit 29cc70e
+(modulator_dc at tt and +5 uA, extracted integrators, same start, build/judge/n_t7, n_t1 and
+n_rel4; the d3 load was then still the narrower capacitor):
+
+| Run | Mean | Runs of ones, lengths 1 to 6 | Runs of zeros, 1 and 2 | Held gates, mean / sigma (mV) | CPU |
+|---|---|---|---|---|---|
+| reltol 1e-4 (trtol 1) | 0.500 | 4, 7, 10, 7, 4, 0 | 30, 1 | 477.0 / 22.1, 536.4 / 17.8, 494.1 / 18.7, 522.0 / 17.1 | 1349 s |
+| trtol 7 | 0.500 | 2, 9, 12, 6, 2, 1 | 30, 1 | 477.3 / 21.5, 536.2 / 17.4, 494.4 / 18.8, 521.8 / 17.1 | 366 s |
+| trtol 1 | 0.500 | 9, 5, 5, 8, 6, 0 | 32, 0 | 477.6 / 22.4, 535.9 / 18.2, 495.8 / 19.0, 520.4 / 17.6 | 637 s |
+
+The held gates are cells A and B of integrator 1, then of integrator 2, over the 128 counted
+bits. trtol 7 keeps the bits of the reference up to bit 38 (trtol 1 up to bit 51), and its run
+lengths and states lie at least as close to the reference as those of trtol 1: the states within
+0.3 mV in mean and 0.6 mV in sigma. The whole runs therefore run at trtol 7.
 
 ## Drawn integrator behind the schematic
 
