@@ -284,15 +284,21 @@ Crossings
 ~~~~~~~~~
 
 Each block's shortest bench at the crossings of the specification's ranges (schematic, `make
-crossings`, build/crossings2 on the pole-bench branch, before the comparator change): ss at 85 C and 1.14 V
-(ss_hot_low), ff at -20 C and 1.26 V (ff_cold_high), ff at 85 C and 1.14 V (ff_hot_low), sf and
-fs at 27 C and 1.14 V, and tt with resistors and capacitors at wcs and at bcs. The kit's
-passives in the design are only bias filters, so the two tt cases agree.
+crossings`, build/crossings2 on the pole-bench branch, before the comparator and clock changes,
+except the rows marked): ss at 85 C and 1.14 V (ss_hot_low), ff at -20 C and 1.26 V
+(ff_cold_high), ff at 85 C and 1.14 V (ff_hot_low), sf and fs at 27 C and 1.14 V, and tt with
+resistors and capacitors at wcs and at bcs. The kit's passives in the design are only bias
+filters, so the two tt cases agree.
 
 .. [#clk] clock_block alone at the seven crossings with the clock generator of commit 29cc70e,
    where LAT falls with d3 instead of a 27 ns tap (build/crossings_clk). Before that change the
    least gaps were 5.69, 3.10, 4.66, 4.28, 4.54, 4.11 and 4.11 ns, and LAT was 24.4 to 42.5 ns
    wide.
+
+.. [#cmp] comparator_block alone at the seven crossings with the comparator of commit 29cc70e,
+   with its latch wire loads and its output latch held during CLEAR (build/crossings_cmp): 10 of
+   10 decisions right at every crossing, as before the change, with a worst LAT to Y of 1.96,
+   2.58, 1.51, 2.21, 2.24, 2.16 and 2.16 ns in the order of the table.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +367,7 @@ passives in the design are only bias filters, so the two tt cases agree.
      - 196.4
      - 196.2
      - 196.2
-   * - Comparator decisions right, of 10
+   * - Comparator decisions right, of 10 [#cmp]_
      - 10
      - 10
      - 10

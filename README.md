@@ -61,7 +61,11 @@ testmode, supply or pole run stopped. The design notes ("Whole runs: LAT's falli
 the count and what was tried.
 
 Whole runs take about 6.5 min of CPU for modulator_dc and 9 min for testmode at one thread, with
-eight runs on the 8 cores, against the 3.5 and 5 minutes aimed at. That CI run took 2436 s of
+eight runs on the 8 cores, against the 3.5 and 5 minutes aimed at. Run without the others
+(build/alone, the CI's decks of 29cc70e), modulator_dc at tt and +5 uA took 527 s of CPU and
+testmode at tt, +10 uA and plus half 678 s, its last minutes beside a CI run. A nearly identical
+modulator_dc deck (build/judge/n_t7, with the narrower load on d3) took 366 s beside two other
+runs, so these times vary by about a third from run to run on this machine. That CI run took 2436 s of
 wall time and 16464 s of CPU (274 CPU-minutes, against the 200 aimed at). Before LAT was taken
 from d3 and the runs went back to trtol 7, a whole run cost about twice as much and CI an estimated
 9 CPU-hours.
