@@ -24,8 +24,9 @@ IREF -> bias bank -> VBN, VBNC, VBP, VBPC        CLK, RST_N -> clock generator -
 
 ## Results
 
-The figures below come from the CI run of commit 29cc70e on a clean clone (`bash .ci/run` with
-an empty HOME, one ngspice thread a run, 8 cores). Integrator 1 is drawn
+The figures below come from the CI runs of commits 29cc70e and 2642d40 on clean clones (`bash
+.ci/run` with an empty HOME, one ngspice thread a run, 8 cores), which gave the same figures; the
+second also ran the drawn cell's own configuration. Integrator 1 is drawn
 (doc/si_integrator_layout.png), and every bench that places si_integrator simulates its
 capacitance extraction, in both integrator places; the benches that place a memory cell or a sink
 on its own simulate the schematic. Nothing comes from the model yet. Rows not met or not built
@@ -53,8 +54,8 @@ extraction, against the 0.3 fF per cell that the schematic carried.
 2.9e-3 for integrator 2, against 5e-4), so the bench gives no figure. Read without that check the
 states give 0.16 to 0.51%. The memory device leaves saturation at 38.6 uA there (design review,
 finding 26).
-(2) From `signoff run signoff/si_integrator.toml` on the layout branch before its merge
-(build/lay/full2), which also passed DRC in both kit decks and LVS.
+(2) From `signoff run signoff/si_integrator.toml` in the CI run of 2642d40, which also passed
+DRC, LVS and its planted missing via (SIGNOFF PASS, 11,720 um2).
 (3) Three of the 19 modulator_dc runs stopped with "timestep too small" as the comparator latch
 began to regenerate: ff_hot at 0 uA, mismatch sample 5 at -5 uA and sample 1 at +5 uA. No
 testmode, supply or pole run stopped. The design notes ("Whole runs: LAT's falling edge") give
@@ -65,8 +66,9 @@ eight runs on the 8 cores, against the 3.5 and 5 minutes aimed at. Run without t
 (build/alone, the CI's decks of 29cc70e), modulator_dc at tt and +5 uA took 527 s of CPU and
 testmode at tt, +10 uA and plus half 678 s, its last minutes beside a CI run. A nearly identical
 modulator_dc deck (build/judge/n_t7, with the narrower load on d3) took 366 s beside two other
-runs, so these times vary by about a third from run to run on this machine. That CI run took 2436 s of
-wall time and 16464 s of CPU (274 CPU-minutes, against the 200 aimed at). Before LAT was taken
+runs, so these times vary by about a third from run to run on this machine. The CI run of 29cc70e took 2436 s of
+wall time and 16464 s of CPU (274 CPU-minutes, against the 200 aimed at), that of 2642d40 2637 s
+and 18255 s (304 CPU-minutes; its first minutes shared the machine with two other runs). Before LAT was taken
 from d3 and the runs went back to trtol 7, a whole run cost about twice as much and CI an estimated
 9 CPU-hours.
 

@@ -268,7 +268,9 @@ dc_mean_mismatch) stand in signoff/pending.
 The CI run took 2436 s of wall time and 16464 s of CPU on 8 cores (274 CPU-minutes; the last few
 minutes shared the machine with the count above). modulator_dc runs took about 400 s each and
 testmode runs about 550 s with eight runs at once, integrator_pole about 920 s and supply 153 s.
-A run takes about 183 time points a period, against 436 at trtol 1 with the old LAT.
+A run takes about 183 time points a period, against 436 at trtol 1 with the old LAT. The CI run
+of commit 2642d40 (documents only since 29cc70e) gave the same figures and the same three stops,
+and took 2637 s of wall time and 18255 s of CPU, its first minutes beside two other runs.
 
 ## Whole runs: step control judged against reltol 1e-4
 
