@@ -29,7 +29,7 @@ RRST rst_src rst_n 1k
 XDUT vdd 0 iin iref clk rst_n bs 0 vdd 0 vdd 0 vdd 0 vdd 0 newsid_core
 
 * ngspice's default trtol of 7. The runs that stopped at this setting stopped on LAT's falling
-* edge, which came from a slow delay tap; LAT now falls 7 ns after a clock edge (clock_gen).
+* edge, which came from a slow delay tap; LAT now falls about 5 ns after a clock edge (clock_gen).
 .option method=gear
 .control
 set num_threads=1

@@ -94,9 +94,9 @@ XF7P PH2EB PH2E VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.6
 
 * LAT = d3: rises in the gap after PH2 falls and falls with d3 in the gap after PH1, as PH2
 * rises, so the comparator decides once and then rests in reset through PH2. Both edges follow
-* a clock edge by 7 ns, where the simulator already takes short steps. An earlier LAT fell 20 ns
-* into PH1 from a 27 ns delay tap, whose slow ramp let the steps grow to 1 to 3 ns before the
-* edge, and Newton failed on that edge in 3 of 10 runs of 30 us at trtol 7.
+* a clock edge by about 5 ns, where the simulator's steps are still short. An earlier LAT fell
+* 20 ns into PH1 from a 27 ns delay tap, whose slow ramp let the steps grow to 1 to 3 ns before
+* the edge, and Newton failed on that edge in 3 of 10 runs of 30 us at trtol 7.
 XG1 LAT d3n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u $ inverter, drives the comparator
 XG2 LAT d3n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u $ the rise of the former two-input NOR with its two 2 um PMOS in series
 XG5N LATB LAT VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u $ complement for the comparator

@@ -210,7 +210,7 @@ runs with integrator 1's drawn and extracted layout in both integrator places.
      - dc_mean and dc_mean_mismatch unmeasured
      - Latch wire loads, a LAT wire load and Y held low during CLEAR are in the circuit. At
        trtol 7 every stop of a count fell on LAT's falling edge, which came off the slow ramp
-       of a 27 ns delay tap; LAT is now d3, with both edges 7 ns after a clock edge, and no run
+       of a 27 ns delay tap; LAT is now d3, with both edges about 5 ns after a clock edge, and no run
        stops there, so the whole runs are back at trtol 7. Three of the 19 modulator_dc runs of
        CI still stop as the latch starts to regenerate after LAT rises, so the fix is not
        complete; neither trtol 1 nor a slower LAT rise removed those. The operating point at

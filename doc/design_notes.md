@@ -225,11 +225,12 @@ about 6 ns after a CLK rise during a regeneration; the count over CI's whole run
 whether any such stop is left.
 
 The cure is in clock_gen: LAT is now d3 itself, through an inverter. It rises where it did, in the
-gap after PH2 falls, and falls with d3 7 ns after the falling clock edge, in the gap after PH1 and
+gap after PH2 falls, and falls with d3 5.5 ns after the falling clock edge, in the gap after PH1 and
 as PH2 rises, so the comparator decides once and rests in reset through PH2, when its input
-settles. Both LAT edges now follow a clock edge by 7 ns, where the simulator already takes short
-steps. The delay stage of dl (6 transistors) is gone, and d3 keeps its load through a wider MOS
-capacitor, so the gaps stay 4.3 to 6.7 ns over tt, ss_cold and ff_hot (clock_block) and at least
+settles. Both LAT edges now follow a clock edge by about 5 ns (4.6 and 5.5 ns at tt), where the
+simulator's steps are still short (0.2 to 0.3 ns at the rise in build/var/s5), not the 1 to 3 ns
+before the old fall. The delay stage of dl (6 transistors) is gone, and d3 keeps its load through
+a wider MOS capacitor, so the gaps stay 4.3 to 6.7 ns over tt, ss_cold and ff_hot (clock_block) and at least
 3.24 ns at the crossings (ff at -20 C and 1.26 V). LAT is now 196 ns wide. None of the ten count
 runs stopped, and each took 184 s of CPU for its 30 us against 245 s before, since the ramps of
 dl also took time points.
