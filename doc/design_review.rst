@@ -236,6 +236,12 @@ runs with integrator 1's drawn and extracted layout in both integrator places.
        CPU-minutes (commit 29cc70e), still over the 200 aimed at; the extracted integrators
        (135 devices each) are more than half of the 514 transistors evaluated at every point.
      - Timed runs
+   * - 28
+     - The pole bench ties y to the state's sign and never runs a state of 0 or above with
+       y = -1, where integrator 1 fails at ss_cold.
+     - Breaks pole_error at ss_cold
+     - Not fixed.
+     - signoff/pending (pole_error)
 
 Mismatch
 ~~~~~~~~

@@ -34,13 +34,13 @@ stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Met |
 |---|---|---|---|---|---|---|
-| Integrator pole error, worst of both integrators over 0, +-6.8, +-13.6 uA | 0.4% | 0.212% | 0.353% | no figure (1) | extracted | tt and ss_cold |
-| Memory-cell settling error, 38.6 to 11.4 uA | 0.1% | 0.0008% | 0.0007% | 0.018% | schematic | yes |
-| Integrator settling error, drawn cell alone (si_integrator.toml) | 0.1% | 0.0025% | 0.0058% | 0.0005% | extracted (2) | yes |
+| Integrator pole error, worst of both integrators over 0, +-6.8, +-13.6 uA | 0.4% | 0.212% | 0.353%, fails with y = -1 (1) | no figure (2) | extracted | tt, in the cases run (1) |
+| Memory-cell settling error, 38.6 to 11.4 uA | 0.1% | 0.0008% | 0.0007% | 0.018% | extracted | yes |
+| Integrator settling error, drawn cell alone (si_integrator.toml) | 0.1% | 0.0025% | 0.0058% | 0.0005% | extracted (3) | yes |
 | Booster phase margin, 11.4 to 38.6 uA, both phases | 60 deg | 81.5 deg | 81.5 deg | 81.2 deg | schematic | yes |
 | Sink booster phase margin | 60 deg | 76.8 deg | 76.7 deg | 77.0 deg | schematic | yes |
-| DC mean error at -5 / 0 / +5 uA | 4% FS | 1.56 / 1.56 / 0% | 0 / 0 / 0% | 1.56 / run stopped / 1.56% | extracted | where run (3) |
-| DC mean error, five mismatch samples at -5 and +5 uA, tt | 4% FS | worst 1.56% in 8 runs, 2 runs stopped (3) | | | extracted | where run |
+| DC mean error at -5 / 0 / +5 uA | 4% FS | 1.56 / 1.56 / 0% | 0 / 0 / 0% | 1.56 / run stopped / 1.56% | extracted | where run (4) |
+| DC mean error, five mismatch samples at -5 and +5 uA, tt | 4% FS | worst 1.56% in 8 runs, 2 runs stopped (4) | | | extracted | where run |
 | Test count, plus half, live IIN -10 and +10 uA | 92 to 100 | 96, 96 | 96, 96 | 96, 96 | extracted | yes |
 | Test count, minus half, live IIN -10 and +10 uA | 28 to 36 | 32, 32 | 32, 33 | 32, 32 | extracted | yes |
 | Supply current, VDD plus IREF | 300 uA | 266.5 uA | | | extracted | yes |
@@ -50,13 +50,19 @@ A DC mean error of 1.56% is one count of the 128 bits. DONE rose 150.5 periods a
 every testmode run. The drawn integrator has C(NA-GA) = 0.078 fF and C(NB-GB) = 0.064 fF in its
 extraction, against the 0.3 fF per cell that the schematic carried.
 
-(1) At ff_hot the responses at +13.6 uA are not geometric (residual 5.7e-4 for integrator 1 and
+(1) integrator_pole ties the DAC level and the input to the sign of the preloaded state, with
+y = +1 and IIN = +10 uA from state 0 up and y = -1 and IIN = -10 uA below. It never runs a state
+of 0 or above with y = -1, which the running loop meets whenever Y is -1 with a negative input.
+In that case pole_error fails at ss_cold, in integrator 1. The 0.353% at ss_cold and the 0.212%
+at tt are the worst of the cases the bench runs, and the case it leaves out is not run at tt or
+ff_hot either.
+(2) At ff_hot the responses at +13.6 uA are not geometric (residual 5.7e-4 for integrator 1 and
 2.9e-3 for integrator 2, against 5e-4), so the bench gives no figure. Read without that check the
 states give 0.16 to 0.51%. The memory device leaves saturation at 38.6 uA there (design review,
 finding 26).
-(2) From `signoff run signoff/si_integrator.toml` in the CI run of 2642d40, which also passed
+(3) From `signoff run signoff/si_integrator.toml` in the CI run of 2642d40, which also passed
 DRC, LVS and its planted missing via (SIGNOFF PASS, 11,720 um2).
-(3) Three of the 19 modulator_dc runs stopped with "timestep too small" as the comparator latch
+(4) Three of the 19 modulator_dc runs stopped with "timestep too small" as the comparator latch
 began to regenerate: ff_hot at 0 uA, mismatch sample 5 at -5 uA and sample 1 at +5 uA. No
 testmode, supply or pole run stopped. The design notes ("Whole runs: LAT's falling edge") give
 the count and what was tried.
@@ -117,3 +123,7 @@ Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNO
 | LEVEL[1:0] | in | 01 plus half scale, 11 minus half, 00 and 10 zero |
 | BS | out | bitstream, 1 for y = +1, changes just after CLK rises |
 | COUNT[7:0], DONE | out | ones over 128 cycles, counted after a clear and 16 settling cycles; DONE when valid |
+
+The figures hold for IIN and IREF each driven from a source of 100 Mohm or more with 1 pF, as in
+every bench. The design review (finding 15) puts the cost of a 1 Mohm source, such as a plain
+mirror output, at 3 to 5% FS, against the 4% FS of dc_mean.

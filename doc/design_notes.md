@@ -405,6 +405,21 @@ reltol 1e-4) in the CI run of commit 57fb28d. The variants ran from the same dec
 The pulse size moves no figure by more than 0.003 points, and the tighter tolerance none by more
 than 0.012 points (integrator 1 at +13.6 uA), both inside the 0.02 points asked of the bench.
 
+## Pole bench: the DAC level follows the state
+
+integrator_pole ties the DAC level and the input to the sign of the preloaded state, y = +1 and
+IIN = +10 uA from state 0 up and y = -1 and IIN = -10 uA below. The running loop also holds a
+state of 0 or above with Y at -1 whenever the input is negative, and the bench never runs that
+case. A copy of the deck with only the DAC level forced to y = -1 (IIN = -10 uA), at ss_cold on
+the extracted integrator and read through the same eight-read geometric fit, put integrator 1
+over the 0.4% limit at the states of 0 and above, while its -6.8 uA case gave the bench's own
+figure. The leak grew with the input stage's output current, which flows through its PMOS
+output unit, the source of highest conductance on a summing node at ss_cold (design review,
+finding 2). That copy is not committed and its figures are not quoted here.
+
+Not fixed. pole_error stays pending at ss_cold as well as at ff_hot, and the bench does not run
+the case yet, at any corner.
+
 ## Crossings: comparator decisions
 
 The crossing table counted 0 of 10 comparator decisions right at every crossing. The comparator
